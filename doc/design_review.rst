@@ -1,0 +1,92 @@
+Design review
+=============
+
+The plan of sar7 was reviewed twice before the blocks were built. Each finding below has a failing case, its severity, the fix taken into the plan, and the test or run that covers it. A finding whose block is not built yet has a row on signoff/pending.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The sign-off run with every fault takes longer than the 60 minutes that CI may take.
+     - high
+     - CPU budget per bench run, faults counted in runs, each bench's CPU time measured when it lands.
+     - Noise bench CPU time and CI wall time in doc/runs.md. The other benches are not built yet.
+   * - 2
+     - A bottom-plate bus reversed in both schematic and layout stays LVS-clean, and a rate derived from timing margins still passes.
+     - high
+     - A codes row that requires every transistor-level conversion to be right, and a rate taken from direct runs at two rates.
+     - Not covered yet: the convert bench is not built (brief:bench_convert on signoff/pending).
+   * - 3
+     - With top-plate sampling the full scale is Ct/(Ct + Cp) of 2 Vref, so a -1 dB tone of 2 Vref clips.
+     - medium
+     - Full scale from the extracted top-plate gain, stimuli and expected codes computed from it.
+     - Not covered yet: the DAC and the ramp and fft benches are not built. The comparator's half-LSB step assumes a gain of 0.85.
+   * - 4
+     - VCM switches and VREF drivers gated at VDD level leak at ff and 125 C and settle too slowly at ss and -40 C.
+     - medium
+     - Level shifters before every VREF-domain gate, VCM switches sized for the 50 ns return.
+     - Not covered yet: the drivers are part of sar7_core (brief:sar7_core).
+   * - 5
+     - A whole-unit bridge capacitor cannot absorb the bridge-node parasitic, and DNL reaches 0.5 LSB at 0.8 units of it.
+     - medium
+     - Bridge built from units in series and parallel to the value the predicted parasitic needs.
+     - Not covered yet: the array compiler is not built (brief:cdac7).
+   * - 6
+     - The comparator stops deciding at low input common mode (no trip within 30 ns at 0.56 V, ss, -40 C, 1.62 V).
+     - medium
+     - Input common mode VCM within 25 mV, comparator sized and benched over 0.6525 to 0.925 V.
+     - The noise bench sweeps 0.6525 to 0.925 V at every corner and prints the decision time at a half-LSB step, held to 5 ns by the project's decision row.
+   * - 7
+     - A one-hot sequencer never leaves the all-zero state, and a reset mid-conversion leaves the aborted code on the bottom plates.
+     - medium
+     - Counter sequencer with a decoder, reset holds the cycle-9 bottom-plate state.
+     - Not covered yet: the SAR logic is not built (brief:sar7_logic).
+   * - 8
+     - A plain 25-flop SAR logic draws 57 to 70 uW in its flops alone.
+     - low
+     - Counter sequencer and clock-gated registers, 40 uW logic budget.
+     - Not covered yet: the power row needs the convert bench.
+
+Second review
+-------------
+
+These cases were found by reading the plan. Each rule below belongs to the part named, and a case whose part is not built yet stays on signoff/pending until its test exists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Rule
+     - Status
+   * - 1
+     - Codes 0, 63, 64 and 127 repeat decision 2 in decisions 3 to 7, so a comparator that stops resolving, or a DAC that settles too slowly, still converts all four right.
+     - high
+     - The convert set also holds codes 42 and 85, whose decisions alternate, at both rates, and codes_ok and rate_msps include them.
+     - Not built yet: brief:case_alternating_codes.
+   * - 2
+     - The noise bench stopped at 0.9 V while the row asks for the worst sigma up to 0.925 V, where an NMOS input pair is noisiest.
+     - medium
+     - The sweep runs from 0.6525 to 0.925 V with both end points simulated, and sigma_mv and dyn_offset_mv are taken over all of it.
+     - Fixed: benches/noise.sp simulates 0.6525, 0.725, 0.8, 0.86, 0.9 and 0.925 V. The worst sigma of the tt run falls at 0.925 V.
+   * - 3
+     - A reset in cycle 5 goes to the cycle-9 state, which registers DOUT and raises DONE on an aborted conversion.
+     - medium
+     - Reset holds only the cycle-9 bottom-plate levels. DONE stays low, DOUT keeps its value, and release goes to cycle 0 without registering a result.
+     - Not built yet: brief:case_reset_done.
+   * - 4
+     - The VCM switches are sized for the 50 ns return, but the second group's bottom plate is kicked by the first decision and must recover in under 10 ns. About 2 to 3.6 LSB remain, and code 95 comes out for 97.
+     - medium
+     - The second group's VCM switch recovers to a quarter LSB within the 10 ns after decision 1, less the logic delay, at ss, -40 C and 1.62 V, and the convert set holds codes 95 and 96.
+     - Not built yet: brief:case_vcm_recovery.

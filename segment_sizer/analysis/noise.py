@@ -1,0 +1,193 @@
+import math
+import os
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+BOLTZMANN = 1.380649e-23
+F_LOW = 1e4  # Hz, takes in the flicker noise of records up to 100 us
+F_HIGH = 1e11
+SAMPLED_CM = 0.9
+DECISION_WINDOW = 10e-9  # s, reported for a step that brought no decision within the window
+GAMMA_HAND = 1.0
+POINT_FIELDS = ("cm", "vdd", "ta", "vtrip", "gain", "offset", "gm", "id", "tdec")
+
+
+class NoiseError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Point:
+    cm: float
+    vdd: float
+    ta: float
+    vtrip: float
+    gain: float
+    offset: float
+    gm: float
+    id: float
+    tdec: float
+
+
+def _value(text, where):
+    try:
+        value = float(text)
+    except ValueError:
+        raise NoiseError(f"{where}: {text!r} is not a number") from None
+    if not math.isfinite(value):
+        raise NoiseError(f"{where}: {text!r} is not finite")
+    return value
+
+
+def parse_points(log_text):
+    points = []
+    for number, line in enumerate(log_text.splitlines(), 1):
+        if not line.startswith("noise_point"):
+            continue
+        where = f"run.log:{number}"
+        fields = line.split()[1:]
+        if len(fields) != 2 * len(POINT_FIELDS):
+            raise NoiseError(f"{where}: expected {len(POINT_FIELDS)} name and value pairs: {line.strip()}")
+        names = fields[0::2]
+        if tuple(names) != POINT_FIELDS:
+            raise NoiseError(f"{where}: fields {' '.join(names)} are not {' '.join(POINT_FIELDS)}")
+        texts = fields[1::2]
+        values = [_value(text, where) for text in texts[:-1]]
+        tdec = DECISION_WINDOW if texts[-1] == "none" else _value(texts[-1], where)
+        point = Point(*values, tdec)
+        if point.ta <= 0 or point.gm <= 0 or point.gain <= 0 or point.tdec <= 0:
+            raise NoiseError(f"{where}: Ta, gm, gain and decision time must be positive: {line.strip()}")
+        points.append(point)
+    if not points:
+        raise NoiseError("run.log holds no noise_point line")
+    return points
+
+
+def read_spectrum(path):
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except FileNotFoundError:
+        raise NoiseError(f"{path} is missing") from None
+    frequencies, densities = [], []
+    for number, line in enumerate(text.splitlines(), 1):
+        fields = line.split()
+        if not fields:
+            continue
+        if len(fields) != 2:
+            raise NoiseError(f"{path}:{number}: expected frequency and density")
+        frequency = _value(fields[0], f"{path}:{number}")
+        density = _value(fields[1], f"{path}:{number}")
+        if frequencies and frequency <= frequencies[-1]:
+            raise NoiseError(f"{path}:{number}: frequencies must rise")
+        if density < 0:
+            raise NoiseError(f"{path}:{number}: negative noise density")
+        frequencies.append(frequency)
+        densities.append(density)
+    if len(frequencies) < 2:
+        raise NoiseError(f"{path} holds fewer than two points")
+    if frequencies[0] > F_LOW * 1.001 or frequencies[-1] < F_HIGH * 0.999:
+        raise NoiseError(f"{path} does not span {F_LOW:g} to {F_HIGH:g} Hz")
+    return frequencies, densities
+
+
+def sinc_squared(frequency, ta):
+    # Above the first null the mean of sin^2, 1/2, stands in for the ripple that the
+    # logarithmic frequency grid cannot resolve.
+    x = math.pi * frequency * ta
+    if x < 1e-9:
+        return 1.0
+    if x > math.pi:
+        return 0.5 / (x * x)
+    return (math.sin(x) / x) ** 2
+
+
+def integrated_sigma(frequencies, densities, ta):
+    """Input-referred sigma of an integrate-and-dump preamplifier over a window ta."""
+    total = 0.0
+    previous = None
+    for frequency, density in zip(frequencies, densities):
+        power = density * density * sinc_squared(frequency, ta)
+        if previous is not None:
+            total += 0.5 * (power + previous[1]) * (frequency - previous[0])
+        previous = (frequency, power)
+    return math.sqrt(total)
+
+
+def reset_sigma(point, temp_c):
+    """kT/C noise of the two Di nodes, referred to the input through the preamplifier gain."""
+    kelvin = temp_c + 273.15
+    capacitance = point.gm * point.ta / point.gain
+    return math.sqrt(2 * BOLTZMANN * kelvin / capacitance) / point.gain
+
+
+def hand_sigma(point, temp_c, gamma=GAMMA_HAND):
+    """Equations (2) and (3) of the partial Vcm-switching paper: 8kT gamma/gm over NBW = 1/(2 Ta)."""
+    kelvin = temp_c + 273.15
+    return math.sqrt(8 * BOLTZMANN * kelvin * gamma / point.gm / (2 * point.ta))
+
+
+def point_sigma(point, spectrum, temp_c):
+    frequencies, densities = spectrum
+    spectral = integrated_sigma(frequencies, densities, point.ta)
+    return math.hypot(spectral, reset_sigma(point, temp_c)), spectral
+
+
+def summarise(points, sigmas, spectral):
+    """Figures over the common-mode sweep; sigmas and spectral are in V, one per point."""
+    if not points or len(points) != len(sigmas) or len(points) != len(spectral):
+        raise NoiseError("points and sigmas do not pair up")
+    offsets = [p.offset for p in points]
+    worst = max(range(len(points)), key=lambda k: sigmas[k])
+    sampled = min(range(len(points)), key=lambda k: abs(points[k].cm - SAMPLED_CM))
+    if abs(points[sampled].cm - SAMPLED_CM) > 1e-6:
+        raise NoiseError(f"the sweep has no point at {SAMPLED_CM} V")
+    return {
+        "sigma_mv": sigmas[worst] * 1e3,
+        "sigma_cm_v": points[worst].cm,
+        "offset_mv": points[sampled].offset * 1e3,
+        "dyn_offset_mv": (max(offsets) - min(offsets)) * 1e3,
+        "gain": min(p.gain for p in points),
+        "ta_ns": min(p.ta for p in points) * 1e9,
+        "decision_ns": max(p.tdec for p in points) * 1e9,
+        "sigma_09_mv": spectral[sampled] * 1e3,
+    }
+
+
+def analyse(folder, temp_c):
+    folder = Path(folder)
+    try:
+        log_text = (folder / "run.log").read_text()
+    except FileNotFoundError:
+        raise NoiseError(f"{folder / 'run.log'} is missing") from None
+    points = parse_points(log_text)
+    sigmas, spectral = [], []
+    for point in points:
+        total, thermal = point_sigma(point, read_spectrum(folder / f"noise_{point.cm:g}"), temp_c)
+        sigmas.append(total)
+        spectral.append(thermal)
+    figures = summarise(points, sigmas, spectral)
+    sampled = next(p for p in points if abs(p.cm - SAMPLED_CM) <= 1e-6)
+    figures["sigma_hand_mv"] = hand_sigma(sampled, temp_c) * 1e3
+    return figures
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR")
+    temp = os.environ.get("SIGNOFF_TEMP")
+    if not folder or temp is None:
+        print("noise post: SIGNOFF_DIR and SIGNOFF_TEMP must be set", file=sys.stderr)
+        return 2
+    try:
+        figures = analyse(folder, _value(temp, "SIGNOFF_TEMP"))
+    except NoiseError as error:
+        print(f"noise post: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

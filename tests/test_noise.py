@@ -1,0 +1,184 @@
+import math
+from pathlib import Path
+
+import pytest
+
+from segment_sizer.analysis import noise
+
+CASES = Path(__file__).parent / "cases" / "noise"
+FIXTURES = Path(__file__).parent / "fixtures" / "noise_tt"
+
+
+def white(density, per_decade=20):
+    decades = math.log10(noise.F_HIGH / noise.F_LOW)
+    count = int(round(decades * per_decade)) + 1
+    frequencies = [noise.F_LOW * 10 ** (k / per_decade) for k in range(count)]
+    return frequencies, [density] * count
+
+
+def point(**values):
+    fields = dict(cm=0.9, vdd=1.8, ta=1e-10, vtrip=0.8, gain=10.0, offset=0.0, gm=1e-3, id=5e-5, tdec=5e-10)
+    fields.update(values)
+    return noise.Point(**fields)
+
+
+def point_line(p):
+    return "noise_point " + " ".join(f"{name} {getattr(p, name)!r}" for name in noise.POINT_FIELDS)
+
+
+# INTEGRATION
+
+def test_white_noise_over_integration_window():
+    frequencies, densities = white(10e-9)
+    sigma = noise.integrated_sigma(frequencies, densities, 1e-10)
+    assert sigma == pytest.approx(10e-9 / math.sqrt(2 * 1e-10), rel=0.02)
+
+
+def test_longer_window_integrates_less_noise():
+    frequencies, densities = white(10e-9)
+    short = noise.integrated_sigma(frequencies, densities, 1e-10)
+    long = noise.integrated_sigma(frequencies, densities, 4e-10)
+    assert short / long == pytest.approx(2.0, rel=0.02)
+
+
+def test_sinc_envelope_is_continuous_at_first_null():
+    ta = 1e-10
+    below = noise.sinc_squared(0.999 / ta, ta)
+    above = noise.sinc_squared(1.001 / ta, ta)
+    assert below < 1e-5
+    assert above == pytest.approx(0.5 / math.pi ** 2, rel=0.01)
+
+
+def test_reset_noise_by_hand():
+    # C = gm Ta / gain = 10 fF, sqrt(2kT/C) = 0.910 mV at 27 C, over a gain of 10
+    assert noise.reset_sigma(point(), 27.0) == pytest.approx(9.10e-5, rel=0.005)
+
+
+def test_hand_sigma_by_hand():
+    # 8 kT / gm / (2 Ta) = 8 * 4.144e-21 / 1e-3 / 2e-10 = 1.658e-7 V^2
+    assert noise.hand_sigma(point(), 27.0) == pytest.approx(4.072e-4, rel=0.005)
+
+
+def test_hotter_is_noisier():
+    assert noise.hand_sigma(point(), 125.0) > noise.hand_sigma(point(), -40.0)
+
+
+# WORST OVER THE SWEEP
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_sigma_in_both_orders(order):
+    points = [point(cm=0.6525, offset=1e-3, gain=12.0, tdec=4e-9), point(cm=0.9, offset=-2e-3, gain=9.0, tdec=1e-9)][::order]
+    sigmas = [0.9e-3, 1.01e-3][::order]
+    figures = noise.summarise(points, sigmas, sigmas)
+    assert figures["sigma_mv"] == pytest.approx(1.01)
+    assert figures["sigma_cm_v"] == 0.9
+    assert figures["dyn_offset_mv"] == pytest.approx(3.0)
+    assert figures["offset_mv"] == pytest.approx(-2.0)
+    assert figures["gain"] == 9.0
+    assert figures["decision_ns"] == pytest.approx(4.0)
+
+
+def test_sweep_without_sampled_point_fails():
+    points = [point(cm=0.6525), point(cm=0.925)]
+    with pytest.raises(noise.NoiseError, match="no point at 0.9"):
+        noise.summarise(points, [1e-3, 1e-3], [1e-3, 1e-3])
+
+
+def test_unpaired_sigmas_fail():
+    with pytest.raises(noise.NoiseError, match="pair"):
+        noise.summarise([point()], [1e-3, 2e-3], [1e-3])
+
+
+# RUN LOG AND SPECTRA
+
+def test_missing_decision_counts_as_the_window():
+    points = noise.parse_points((CASES / "log_no_decision.txt").read_text())
+    assert points[0].tdec == noise.DECISION_WINDOW
+    figures = noise.summarise(points, [1e-3, 1e-3], [1e-3, 1e-3])
+    assert figures["decision_ns"] == pytest.approx(10.0)
+
+
+@pytest.mark.parametrize(
+    "case, message",
+    [
+        ("garbled_number", "not a number"),
+        ("missing_field", "expected 9"),
+        ("wrong_order", "are not"),
+        ("not_finite", "not finite"),
+        ("negative_gain", "must be positive"),
+        ("no_points", "no noise_point"),
+    ],
+)
+def test_bad_run_logs_fail(case, message):
+    with pytest.raises(noise.NoiseError, match=message):
+        noise.parse_points((CASES / f"log_{case}.txt").read_text())
+
+
+@pytest.mark.parametrize(
+    "case, message",
+    [
+        ("short_span", "does not span"),
+        ("garbled", "not a number"),
+        ("falling", "must rise"),
+        ("one_column", "expected frequency"),
+        ("negative", "negative"),
+        ("absent", "missing"),
+    ],
+)
+def test_bad_spectra_fail(case, message):
+    with pytest.raises(noise.NoiseError, match=message):
+        noise.read_spectrum(CASES / f"{case}.txt")
+
+
+def write_run(folder, points, density):
+    folder.mkdir(exist_ok=True)
+    (folder / "run.log").write_text("\n".join(point_line(p) for p in points) + "\n")
+    frequencies, densities = white(density)
+    for p in points:
+        rows = [f"{f:.8e} {d:.8e}" for f, d in zip(frequencies, densities)]
+        (folder / f"noise_{p.cm:g}").write_text("\n".join(rows) + "\n")
+
+
+def test_analyse_end_to_end(tmp_path):
+    write_run(tmp_path, [point(cm=0.6525, ta=4e-10), point(cm=0.9), point(cm=0.925, ta=0.8e-10)], 10e-9)
+    figures = noise.analyse(tmp_path, 27.0)
+    expected = math.hypot(10e-9 / math.sqrt(2 * 0.8e-10), noise.reset_sigma(point(ta=0.8e-10), 27.0))
+    assert figures["sigma_mv"] == pytest.approx(expected * 1e3, rel=0.02)
+    assert figures["sigma_cm_v"] == 0.925
+
+
+def test_analyse_missing_spectrum_fails(tmp_path):
+    write_run(tmp_path, [point(cm=0.9)], 10e-9)
+    (tmp_path / "noise_0.9").unlink()
+    with pytest.raises(noise.NoiseError, match="missing"):
+        noise.analyse(tmp_path, 27.0)
+
+
+def test_main_prints_figures(tmp_path, monkeypatch, capsys):
+    write_run(tmp_path, [point(cm=0.9)], 10e-9)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    assert noise.main() == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert any(line.startswith("sigma_mv = ") for line in lines)
+
+
+def test_main_fails_without_run(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    assert noise.main() == 1
+    monkeypatch.delenv("SIGNOFF_DIR")
+    assert noise.main() == 2
+
+
+# HAND CALCULATION AGAINST THE BENCH
+
+def test_bench_against_hand_calculation_at_tt():
+    # The recorded tt run's thermal figure at 0.9 V must agree with equations (2) and (3)
+    # (gamma = 1, gm and Ta from the same run) closely enough to expose a factor of 2.
+    points = noise.parse_points((FIXTURES / "run_log.txt").read_text())
+    sampled = next(p for p in points if p.cm == noise.SAMPLED_CM)
+    spectrum = noise.read_spectrum(FIXTURES / "noise_0.9")
+    _, thermal = noise.point_sigma(sampled, spectrum, 27.0)
+    ratio = thermal / noise.hand_sigma(sampled, 27.0)
+    assert 0.75 < ratio < 1.6

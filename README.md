@@ -1,0 +1,36 @@
+# segment-sizer
+
+segment-sizer is a Python sizing tool and capacitor-array compiler for SAR ADCs on SKY130. It turns design equations into device sizes, writes the netlists and Magic layouts of the converter's cells, and carries them through the project's sign-off. It is proved on sar7, a 7-bit differential SAR ADC for a low-noise sensor digitiser beside a 1.8 V microcontroller (Vref 1.8 V, Vcm 0.9 V, at least 5 MS/s).
+
+The first cell in place is the double-tail comparator (doc/comparator.md). The rest of the converter is listed on signoff/pending until it is built.
+
+## Commands
+
+On a fresh machine, from the project's root:
+
+| Command | What it does |
+|---|---|
+| `make` | creates the Python environment (.venv) and builds every netlist, layout and view into build/ |
+| `make check` | runs pytest, then `signoff run signoff/sar7.toml` on what `make` built |
+
+`.ci/run` installs what it needs, runs `make check` and prints signoff/pending.
+
+## Tools the project needs
+
+- `signoff`, the machine's sign-off command. It runs the kit's DRC and LVS, extracts parasitics and runs our benches on the extracted netlists at every corner and Monte Carlo sample of signoff/sar7.limits.toml. Its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on signoff/pending, which CI prints, and no release is cut while that list holds a row.
+- ngspice 45, Magic 8.3, netgen and KLayout, with the sky130A kit under $PDK_ROOT.
+- Python 3.11 with numpy, scipy, sympy, gdstk and pytest, installed from PyPI into .venv by `make`.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| segment_sizer/ | the Python tool (kit data, cell netlisters, analysis of bench results, command line) |
+| cells/ | size tables and the SPICE schematics generated from them |
+| layout/ | Magic Tcl generators |
+| benches/ | ngspice decks |
+| signoff/ | sar7.toml, the locked limits and the pending list |
+| doc/ | design notes, the review table and run records |
+| tests/ | pytest; tests/cases for our own inputs, tests/fixtures for recorded tool output, tests/faults for planted faults |
+
+The comparator netlist is regenerated from its size table with `segment-sizer netlist comparator`.
