@@ -86,66 +86,18 @@ proc read_sizes {path} {
 
 # CIRCUIT
 
-# name group drain gate source, as in segment_sizer/comparator.py
-set devices {
-    M1  input      dip  INP  tail
-    M2  input      din  INN  tail
-    M3  tail       tail CLK  VSS
-    M4  precharge  dip  CLK  VDD
-    M5  precharge  din  CLK  VDD
-    M6  clock_n    clkb CLK  VSS
-    M7  clock_p    clkb CLK  VDD
-    M8  latch_tail lt   clkb VDD
-    M9  latch_p    outp outn lt
-    M10 latch_p    outn outp lt
-    M11 latch_n    outp outn VSS
-    M12 latch_n    outn outp VSS
-    M13 pulldown   outp dip  VSS
-    M14 pulldown   outn din  VSS
-    M15 buffer_n   sn   outp VSS
-    M16 buffer_p   sn   outp VDD
-    M17 buffer_n   rn   outn VSS
-    M18 buffer_p   rn   outn VDD
-    M19 sr_p       Q    sn   VDD
-    M20 sr_p       Q    QB   VDD
-    M21 sr_n       Q    sn   qs
-    M22 sr_n       qs   QB   VSS
-    M23 sr_p       QB   rn   VDD
-    M24 sr_p       QB   Q    VDD
-    M25 sr_n       QB   rn   qbs
-    M26 sr_n       qbs  Q    VSS
-}
-
 set ports {CLK INP INN Q QB VDD VSS}
-
-# PLACEMENT PLAN
-
-# Strips from the centre out, the input pair in the middle of the n row.
-# The right half is drawn as the mirror image of its own list, so past the
-# first entries, which flank the centre, the lists must mirror each other.
-set nmos_left  {M3 M13 M11 M15 {M21 M22}}
-set nmos_right {M6 M14 M12 M17 {M25 M26}}
-set pmos_left  {M8 M9 M4 M16 {M20 M19}}
-set pmos_right {M7 M10 M5 M18 {M24 M23}}
-
-set mirrored {dip din outp outn sn rn Q QB qs qbs}
-set track_order {{dip din} {outp outn} {Q QB} {sn rn} {qs qbs} tail CLK clkb lt}
 
 # RULES
 
-set gap 0.30            ;# diffusion to ring
-set exit_pitch 0.40     ;# gate exits beyond the last contact column
-set row_pitch 0.54      ;# gate contact rows
-set track_pitch 0.42    ;# metal2 tracks
-set track_start 0.30    ;# first track from the far diffusion edge
-set riser_pitch 0.64    ;# metal3 risers
 set band 0.23           ;# guard ring width
 set well_gap 0.15       ;# p tap ring to n well
+set well_over 0.18      ;# n well beyond its tap ring
+set channel 0.55        ;# between the two columns of the input pair
+set wire 0.33           ;# crossing wires, as wide as a metal3 via landing
+set thin 0.20           ;# metal2 of the critical nets
+set balance 1.15        ;# dead end on dip, against the hop of din
 set widest 28.0         ;# finger whose middle lies within the 15 um latch-up reach of the rings
-
-proc rail {kind} {
-    expr {$kind eq "nfet" ? "VSS" : "VDD"}
-}
 
 # gate contact centre from the diffusion edge, as in the kit's generator
 proc gate_to_contact {kind} {
@@ -156,21 +108,47 @@ proc snapped {value} {
     expr {round($value / 0.005) * 0.005}
 }
 
-proc mean {values} {
-    expr {[tcl::mathop::+ {*}$values] / double([llength $values])}
-}
-
 # DRAWING
 
 set shapes [dict create]
-set dry 0               ;# strips report their pins and draw nothing
+set side 1              ;# -1 while the left half is drawn
 
 proc shape {layer x1 y1 x2 y2} {
-    global shapes dry
-    if {$dry} return
+    global shapes
     dict lappend shapes $layer [list \
         [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] \
         [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]]
+}
+
+# The crossing metal xm is metal2 in the left half and metal3 in the right,
+# so that a net and its mirror image may cross the middle.
+proc layer_of {layer} {
+    global side
+    if {$layer eq "xm"} {
+        return [expr {$side < 0 ? "m2" : "m3"}]
+    }
+    return $layer
+}
+
+# u runs outwards from the middle of the cell
+proc put {layer u1 y1 u2 y2} {
+    global side
+    shape [layer_of $layer] [expr {$side * $u1}] $y1 [expr {$side * $u2}] $y2
+}
+
+proc at {layer u y half_u half_y} {
+    put $layer [expr {$u - $half_u}] [expr {$y - $half_y}] [expr {$u + $half_u}] [expr {$y + $half_y}]
+}
+
+# wires between centre points, with square ends
+proc hwire {layer u1 u2 y {width 0.14}} {
+    set h [expr {$width / 2}]
+    put $layer [expr {min($u1, $u2) - $h}] [expr {$y - $h}] [expr {max($u1, $u2) + $h}] [expr {$y + $h}]
+}
+
+proc vwire {layer u y1 y2 {width 0.14}} {
+    set h [expr {$width / 2}]
+    put $layer [expr {$u - $h}] [expr {min($y1, $y2) - $h}] [expr {$u + $h}] [expr {max($y1, $y2) + $h}]
 }
 
 proc um {value} {
@@ -184,7 +162,7 @@ proc set_box {x1 y1 x2 y2} {
 proc paint_all {} {
     global shapes
     # Contacts go last, so that no plain layer painted after them covers one.
-    foreach layer {nwell ndiff pdiff psd nsd poly li m1 m2 m3 pc psc nsc mcon via1 via2} {
+    foreach layer {nwell ndiff pdiff psd nsd poly li m1 m2 m3 pc ndc pdc psc nsc mcon via1 via2} {
         if {![dict exists $shapes $layer]} continue
         foreach rect [dict get $shapes $layer] {
             set_box {*}$rect
@@ -193,73 +171,60 @@ proc paint_all {} {
     }
 }
 
-proc via1 {x y} {
-    shape m1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-    shape via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+# centred rectangle whose longer side runs along y, or along u when turned
+proc landing {layer u y short long turned} {
+    if {$turned} {
+        at $layer $u $y $long $short
+    } else {
+        at $layer $u $y $short $long
+    }
 }
 
-proc via2 {x y} {
-    shape m3 [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
-    shape via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+# contacts between two layers of li, m1, m2 and m3
+proc via {u y bottom top {turned 0}} {
+    set order {li m1 m2 m3}
+    set from [lsearch $order [layer_of $bottom]]
+    set to [lsearch $order [layer_of $top]]
+    if {$from <= 0 && $to >= 1} {
+        at mcon $u $y 0.085 0.085
+        landing m1 $u $y 0.115 0.145 $turned
+    }
+    if {$from <= 1 && $to >= 2} {
+        at via1 $u $y 0.13 0.13
+        landing m1 $u $y 0.13 0.16 $turned
+        landing m2 $u $y 0.13 0.16 $turned
+    }
+    if {$from <= 2 && $to >= 3} {
+        at via2 $u $y 0.14 0.14
+        landing m2 $u $y 0.14 0.185 $turned
+        at m3 $u $y 0.165 0.165
+    }
+}
+
+# contacts from local interconnect up to the given metal
+proc stack {u y top {turned 0}} {
+    via $u $y li $top $turned
 }
 
 # DEVICE CELLS
 
 set cells [dict create]
 
-proc device_cell {kind w l} {
+# Contact columns carry local interconnect alone: metal1 over a whole column
+# would more than double its coupling to the neighbouring columns.
+proc device_cell {kind w l {cover 100}} {
     global cells
-    set key "$kind $w $l"
+    set key "$kind $w $l $cover"
     if {![dict exists $cells $key]} {
         set name [magic::gencell_makecell sky130::sky130_fd_pr__${kind}_01v8 \
             w $w l $l nf 1 m 1 guard 0 topc 0 botc 0 \
-            viasrc 100 viadrn 100 viagate 0]
+            viasrc 0 viadrn 0 viagate 0 diffcov $cover]
         dict set cells $key $name
     }
     dict get $cells $key
 }
 
 # STRIPS
-
-# finger k of a strip lies between contacts k and k + 1
-proc chain {kind parts} {
-    # each way of turning the devices, keeping the fewest signal columns
-    set best {}
-    for {set choice 0} {$choice < (1 << [llength $parts])} {incr choice} {
-        set contacts {}
-        set gates {}
-        set valid 1
-        set i 0
-        foreach part $parts {
-            lassign $part gate drain source fingers
-            if {($choice >> $i) & 1} {
-                lassign [list $source $drain] first second
-            } else {
-                lassign [list $drain $source] first second
-            }
-            if {[llength $contacts] == 0} {
-                lappend contacts $first
-            } elseif {[lindex $contacts end] ne $first} {
-                set valid 0
-                break
-            }
-            for {set k 0} {$k < $fingers} {incr k} {
-                lappend gates $gate
-                lappend contacts [expr {$k % 2 ? $first : $second}]
-            }
-            incr i
-        }
-        if {!$valid} continue
-        set score [llength [lsearch -all -not -exact $contacts [rail $kind]]]
-        if {$best eq {} || $score < [lindex $best 0]} {
-            set best [list $score $contacts $gates]
-        }
-    }
-    if {$best eq {}} {
-        error "devices $parts cannot share one diffusion"
-    }
-    lrange $best 1 2
-}
 
 # The kit's generator centres each finger on the cell origin, so a width or
 # length of an odd number of grid steps would come out one step larger.
@@ -268,507 +233,223 @@ proc even_steps {value} {
     expr {floor($value / 0.01 + 1e-6) * 0.01}
 }
 
-proc strip_layout {strip} {
-    global exit_pitch
-    set kind [dict get $strip kind]
-    set w [dict get $strip w]
-    set l [dict get $strip l]
-    set cell_l [even_steps $l]
-    dict set strip cell_w [even_steps $w]
-    dict set strip cell_l $cell_l
-    dict set strip half [expr {[even_steps $w] / 2}]
-    dict set strip edge [expr {$w - [even_steps $w] / 2}]  ;# diffusion edge on the routing side
-    set contacts [dict get $strip contacts]
-
-    # gate rows
-    set rows {}
-    set k 0
-    foreach gate [dict get $strip gates] {
-        if {[lsearch -exact [dict get $strip dummies] $k] < 0 && [lsearch -exact $rows $gate] < 0} {
-            lappend rows $gate
-        }
-        incr k
-    }
-
-    # Two gate nets leave on the left and the right, a lone one on either
-    # side: over an end column on the rail, whose metal1 runs the other way,
-    # or else beyond the strip.
-    set ends [dict create L [lindex $contacts 0] R [lindex $contacts end]]
-    set beyond [dict create L 0 R 0]
-    set used {}
-    set exits [dict create]
-    set r 0
-    foreach net $rows {
-        if {[llength $rows] == 1} {
-            set sides {R L}
-        } else {
-            set sides [expr {$r == 0 ? "L" : "R"}]
-        }
-        foreach side $sides {
-            if {[dict get $ends $side] eq [rail $kind] && [lsearch -exact $used $side] < 0} {
-                lappend used $side
-                dict set exits $net [list $side over 0]
-                break
-            }
-        }
-        if {![dict exists $exits $net]} {
-            set side [lindex $sides 0]
-            dict set exits $net [list $side beyond [dict get $beyond $side]]
-            dict incr beyond $side
-        }
-        incr r
-    }
-
-    # extents
-    set pitch [expr {$cell_l + 0.29}]
-    set x0 [expr {max(0.145, 0.13 + $exit_pitch * [dict get $beyond L])}]
-    set last [expr {$x0 + $pitch * ([llength $contacts] - 1)}]
-    set width [snapped [expr {$last + max(0.145, 0.13 + $exit_pitch * [dict get $beyond R])}]]
-
-    # side margins by layer
-    set pad [expr {max(0.135, $l - $cell_l / 2)}]
-    foreach side {L R} outer [list $x0 [expr {$width - $last}]] {
-        if {[dict get $beyond $side] > 0} {
-            set margins [dict create diff [expr {$outer - 0.145}] m1 0 li 0.045]
-        } else {
-            set margins [dict create diff 0 m1 0.015 li 0.06]
-        }
-        dict set margins poly [expr {$outer + $pitch / 2 - $pad}]
-        dict set strip margins $side $margins
-    }
-
-    dict set strip rows $rows
-    dict set strip exits $exits
-    dict set strip pitch $pitch
-    dict set strip x0 $x0
-    dict set strip width $width
-    return $strip
-}
-
-# space between two strips whose facing sides have these margins
-proc spacing {a b} {
-    set need 0
-    foreach {layer rule} {diff 0.27 m1 0.14 li 0.17 poly 0.21} {
-        set need [expr {max($need, $rule - [dict get $a $layer] - [dict get $b $layer])}]
-    }
-    expr {ceil($need / 0.005 - 1e-6) * 0.005}
-}
-
-proc device_strip {sizes names} {
-    global devices
-    set parts {}
-    set groups {}
-    foreach name $names {
-        set index [lsearch -exact $devices $name]
-        lassign [lrange $devices $index [expr {$index + 4}]] - group drain gate source
-        lappend parts [list $gate $drain $source [dict get $sizes $group nf]]
-        lappend groups $group
-    }
-    if {[llength [lsort -unique $groups]] > 1} {
-        error "devices $names are of different groups and cannot share a diffusion"
-    }
+# Finger k lies between columns k and k + 1.  A strip's own coordinates are
+# s along the row and v across it, towards the gate contacts.  It is placed
+# with column 0 at s0, columns running by dir (1 or -1), the cell middle at
+# v0 and the gate contacts on the side sense.  An upright strip has s along
+# u and v along y; a turned one has s along y and v along u.
+proc strip {sizes group columns gates} {
     set size [dict get $sizes $group]
-    lassign [chain [dict get $size kind] $parts] contacts gates
-    strip_layout [dict create kind [dict get $size kind] \
-        w [dict get $size w] l [dict get $size l] \
-        contacts $contacts gates $gates dummies {}]
+    set w [dict get $size w]
+    set l [dict get $size l]
+    set cell_w [even_steps $w]
+    set cell_l [even_steps $l]
+    dict create kind [dict get $size kind] w $w l $l cell_w $cell_w cell_l $cell_l \
+        half [expr {$cell_w / 2}] edge [expr {$w - $cell_w / 2}] \
+        pitch [expr {$cell_l + 0.29}] columns $columns gates $gates \
+        s0 0 dir 1 v0 0 sense 1 turned 0 pads {} tie 1 reach {}
 }
 
-proc pair_strip {sizes} {
-    set size [dict get $sizes input]
-    set n [dict get $size nf]
-    set gates {dummy}
-    if {$n % 2 == 0} {
-        # two-finger units in ABBA order, tail at both ends
-        set contacts {tail tail}
-        for {set unit 0} {$unit < $n} {incr unit} {
-            if {$unit % 4 == 0 || $unit % 4 == 3} {
-                lappend gates INP INP
-                lappend contacts dip tail
-            } else {
-                lappend gates INN INN
-                lappend contacts din tail
-            }
-        }
-        lappend contacts tail
-    } else {
-        # single fingers at the ends, alternating units between
-        set contacts {dip dip tail}
-        lappend gates INP
-        for {set unit 0} {$unit < $n - 1} {incr unit} {
-            if {$unit % 2 == 0} {
-                lappend gates INN INN
-                lappend contacts din tail
-            } else {
-                lappend gates INP INP
-                lappend contacts dip tail
-            }
-        }
-        lappend gates INN
-        lappend contacts din din
-    }
-    lappend gates dummy
-    strip_layout [dict create kind nfet w [dict get $size w] l [dict get $size l] \
-        contacts $contacts gates $gates dummies [list 0 [expr {[llength $gates] - 1}]]]
-}
-
-# Strip coordinates run from the strip's left edge, and from the diffusion
-# centre towards the routing side, which is down for the p row.
-proc place_strip {strip x0 flip centre sense} {
-    dict set strip place [list $x0 $flip $centre $sense]
+proc place {strip s0 dir v0 sense {turned 0}} {
+    dict set strip s0 $s0
+    dict set strip dir $dir
+    dict set strip v0 $v0
+    dict set strip sense $sense
+    dict set strip turned $turned
     return $strip
 }
 
-proc place_x {strip x} {
-    lassign [dict get $strip place] x0 flip
-    if {$flip} {
-        return [expr {$x0 + [dict get $strip width] - $x}]
-    }
-    expr {$x0 + $x}
+proc column_s {strip k} {
+    expr {[dict get $strip s0] + [dict get $strip dir] * $k * [dict get $strip pitch]}
 }
 
-proc place_y {strip y} {
-    lassign [dict get $strip place] - - centre sense
-    expr {$centre + $sense * $y}
+proc finger_s {strip k} {
+    expr {[dict get $strip s0] + [dict get $strip dir] * ($k + 0.5) * [dict get $strip pitch]}
 }
 
-proc local {strip layer x1 y1 x2 y2} {
-    shape $layer [place_x $strip $x1] [place_y $strip $y1] [place_x $strip $x2] [place_y $strip $y2]
+# placed coordinate across the strip of a height v above its middle
+proc across {strip v} {
+    expr {[dict get $strip v0] + [dict get $strip sense] * $v}
 }
 
-proc centred {strip layer x y half_x half_y} {
-    local $strip $layer [expr {$x - $half_x}] [expr {$y - $half_y}] \
-        [expr {$x + $half_x}] [expr {$y + $half_y}]
+proc gate_edge {strip} {
+    across $strip [dict get $strip edge]
 }
 
-# reach of the strip towards and away from the routing side
-proc strip_near {strip} {
-    global row_pitch
-    set rows [llength [dict get $strip rows]]
-    set first [expr {[dict get $strip edge] + [gate_to_contact [dict get $strip kind]]}]
-    expr {$first + ($rows - 1) * $row_pitch + 0.165}
+proc back_edge {strip} {
+    across $strip [expr {-[dict get $strip half]}]
 }
 
-proc strip_far {strip} {
+# default gate contact height
+proc pad_v {strip} {
+    expr {[dict get $strip edge] + [gate_to_contact [dict get $strip kind]]}
+}
+
+# contact on a column near the diffusion edge (towards 1 gate side, -1 back)
+proc column_v {strip towards} {
     set half [dict get $strip half]
-    if {[llength [dict get $strip dummies]] > 0} {
-        return [expr {-$half - [gate_to_contact [dict get $strip kind]] - 0.165}]
-    }
-    expr {-$half - 0.13}
+    across $strip [expr {$towards * max(0, $half - 0.21)}]
 }
 
-# Returns the pins as {net x y1 y2 kind limit}, a limit being the lowest
-# (n) or highest (p) y that the pin's track may take.
+# u and y of a point of the strip
+proc spot {strip s v} {
+    set a [across $strip $v]
+    if {[dict get $strip turned]} {
+        return [list $a $s]
+    }
+    list $s $a
+}
+
+proc local {strip layer s1 v1 s2 v2} {
+    lassign [spot $strip $s1 $v1] u1 y1
+    lassign [spot $strip $s2 $v2] u2 y2
+    put $layer $u1 $y1 $u2 $y2
+}
+
+proc local_at {strip layer s v half_s half_v} {
+    local $strip $layer [expr {$s - $half_s}] [expr {$v - $half_v}] [expr {$s + $half_s}] [expr {$v + $half_v}]
+}
+
+# Each run of fingers on one gate net gets one contact, at s and height v;
+# the poly bar across the run ends flush with its outer fingers.
+proc add_pad {strip net s {v {}}} {
+    if {$v eq {}} {
+        set v [pad_v $strip]
+    }
+    dict lappend strip pads [list $net $s $v]
+    return $strip
+}
+
+proc pad_spot {strip {index 0}} {
+    lassign [lindex [dict get $strip pads] $index] - s v
+    spot $strip $s $v
+}
+
 proc draw_strip {strip} {
-    global row_pitch exit_pitch dry
+    global side
     set kind [dict get $strip kind]
     set l [dict get $strip l]
     set cell_l [dict get $strip cell_l]
     set half [dict get $strip half]
     set edge [dict get $strip edge]
-    set pitch [dict get $strip pitch]
-    set x0 [dict get $strip x0]
-    set contacts [dict get $strip contacts]
     set gates [dict get $strip gates]
-    set dummies [dict get $strip dummies]
-    set last [expr {[llength $contacts] - 1}]
+    set right [expr {$l - $cell_l / 2}]
+    set reach [dict get $strip reach]
+    set cover [expr {[dict size $reach] ? 0 : 100}]
+    set cell [device_cell $kind [dict get $strip cell_w] $cell_l $cover]
     set to_contact [gate_to_contact $kind]
-    set pad [expr {max(0.135, $l - $cell_l / 2)}]
-    set right [expr {$l - $cell_l / 2}]    ;# gate's right edge from the finger centre
-    set cell [device_cell $kind [dict get $strip cell_w] $cell_l]
-    set pins {}
+    set turned [dict get $strip turned]
 
     # fingers
     set k 0
     foreach gate $gates {
-        set x [expr {$x0 + ($k + 0.5) * $pitch}]
-        if {!$dry} {
-            getcell $cell child 0 0 parent [um [place_x $strip $x]] [um [place_y $strip 0]]
+        set s [finger_s $strip $k]
+        lassign [spot $strip $s 0] u y
+        if {$turned} {
+            getcell $cell 90 child 0 0 parent [um [expr {$side * $u}]] [um $y]
+        } else {
+            getcell $cell child 0 0 parent [um [expr {$side * $u}]] [um $y]
         }
         if {$l > $cell_l} {
-            local $strip poly [expr {$x + $cell_l / 2}] [expr {-$half - 0.13}] [expr {$x + $right}] $half
+            local $strip poly [expr {$s + $cell_l / 2}] [expr {-$half - 0.13}] [expr {$s + $right}] $half
         }
         if {$l > $cell_l || $edge > $half} {
-            local $strip poly [expr {$x - $cell_l / 2}] $half [expr {$x + $right}] [expr {$edge + 0.13}]
+            local $strip poly [expr {$s - $cell_l / 2}] $half [expr {$s + $right}] [expr {$edge + 0.13}]
         }
         incr k
     }
     if {$edge > $half} {
-        local $strip [expr {$kind eq "nfet" ? "ndiff" : "pdiff"}] [expr {$x0 - 0.145}] $half \
-            [expr {$x0 + $last * $pitch + 0.145}] $edge
+        set a [column_s $strip 0]
+        set b [column_s $strip [llength $gates]]
+        local $strip [expr {$kind eq "nfet" ? "ndiff" : "pdiff"}] \
+            [expr {min($a, $b) - 0.145}] $half [expr {max($a, $b) + 0.145}] $edge
     }
 
-    # contact columns
-    set k 0
-    foreach net $contacts {
-        set x [place_x $strip [expr {$x0 + $k * $pitch}]]
-        set y1 [place_y $strip [expr {-$half}]]
-        set y2 [place_y $strip $half]
-        if {$net eq [rail $kind]} {
-            lappend pins [list $net $x $y1 $y1 rail {}]
-        } else {
-            lappend pins [list $net $x [expr {min($y1, $y2)}] [expr {max($y1, $y2)}] column {}]
+    # Columns on the nets in reach are contacted from the back edge over the
+    # given share of the width, which keeps their li off much of the
+    # neighbouring columns and gates; the outer columns of dummies carry no
+    # current and get a single contact.
+    if {[dict size $reach]} {
+        set contact [expr {$kind eq "nfet" ? "ndc" : "pdc"}]
+        set last [llength $gates]
+        set k 0
+        foreach net [dict get $strip columns] {
+            set s [column_s $strip $k]
+            set outer [expr {($k == 0 && [lindex $gates 0] eq "dummy") ||
+                ($k == $last && [lindex $gates end] eq "dummy")}]
+            if {$outer && $half >= 0.65} {
+                # the generator's middle contact reaches this one through the
+                # diffusion
+                set top [expr {-$half + 0.235}]
+            } elseif {$outer} {
+                set top -0.255
+            } elseif {[dict exists $reach $net]} {
+                set top [expr {max(0.085, -$half + [dict get $reach $net] * 2 * $half)}]
+            } else {
+                set top [expr {$half - 0.065}]
+            }
+            # clear of the generator's own contact in the middle
+            if {min($top, -0.255) + $half - 0.065 > 0.17 - 1e-6} {
+                local $strip $contact [expr {$s - 0.085}] [expr {-$half + 0.065}] [expr {$s + 0.085}] \
+                    [expr {min($top, -0.255)}]
+            }
+            if {$top >= 0.425} {
+                local $strip $contact [expr {$s - 0.085}] 0.255 [expr {$s + 0.085}] $top
+            }
+            local $strip li [expr {$s - 0.085}] [expr {-$half - 0.02}] [expr {$s + 0.085}] \
+                [expr {$outer && $half >= 0.65 ? $top + 0.08 : max($top + 0.08, 0.165)}]
+            incr k
         }
-        incr k
     }
 
-    # gate rows
-    set r 0
-    foreach net [dict get $strip rows] {
-        set y [expr {$edge + $to_contact + $r * $row_pitch}]
-        set finger_xs {}
-        set runs {}
-        set previous {}
+    # gate contacts
+    foreach pad [dict get $strip pads] {
+        lassign $pad net pad_s v
+        set lo $pad_s
+        set hi $pad_s
         set k 0
         foreach gate $gates {
-            if {$gate eq $net && [lsearch -exact $dummies $k] < 0} {
-                set x [expr {$x0 + ($k + 0.5) * $pitch}]
-                lappend finger_xs $x
-                local $strip poly [expr {$x - $cell_l / 2}] $half [expr {$x + $right}] $y
-                centred $strip pc $x $y 0.085 0.085
-                if {$previous ne {} && $k == $previous + 1} {
-                    lset runs end 1 $x
-                } else {
-                    lappend runs [list $x $x]
-                }
-                set previous $k
+            set s [finger_s $strip $k]
+            if {$gate eq $net} {
+                local $strip poly [expr {$s - $cell_l / 2}] $half [expr {$s + $right}] $v
+                set lo [expr {min($lo, $s - $cell_l / 2)}]
+                set hi [expr {max($hi, $s + $right)}]
             }
             incr k
         }
-        foreach run $runs {
-            lassign $run from to
-            local $strip poly [expr {$from - $pad}] [expr {$y - 0.165}] [expr {$to + $pad}] [expr {$y + 0.165}]
-        }
-
-        # exit
-        lassign [dict get $strip exits $net] side how order
-        set column [expr {$side eq "L" ? $x0 : $x0 + $last * $pitch}]
-        set exit_y $y
-        set limit {}
-        if {$how eq "over"} {
-            # Lift the pad clear of the rail column's metal1, and keep the
-            # wire from running back down over that column.
-            set exit_x $column
-            set exit_y [expr {max($y, $edge + 0.285)}]
-            set limit [place_y $strip [expr {$edge + 0.30}]]
-        } elseif {$side eq "L"} {
-            set exit_x [expr {$column - $exit_pitch * ($order + 1)}]
-        } else {
-            set exit_x [expr {$column + $exit_pitch * ($order + 1)}]
-        }
-        set from [expr {min([tcl::mathfunc::min {*}$finger_xs] - 0.165, $exit_x - 0.085)}]
-        set to [expr {max([tcl::mathfunc::max {*}$finger_xs] + 0.165, $exit_x + 0.085)}]
-        local $strip li $from [expr {$y - 0.085}] $to [expr {$y + 0.085}]
-        local $strip li [expr {$exit_x - 0.085}] [expr {$y - 0.085}] \
-            [expr {$exit_x + 0.085}] [expr {$exit_y + 0.085}]
-        centred $strip mcon $exit_x $exit_y 0.085 0.085
-        centred $strip m1 $exit_x $exit_y 0.115 0.145
-        set y [place_y $strip $exit_y]
-        lappend pins [list $net [place_x $strip $exit_x] $y $y exit $limit]
-        incr r
+        local $strip poly $lo [expr {$v - 0.165}] $hi [expr {$v + 0.165}]
+        local_at $strip poly $pad_s $v 0.135 0.165
+        local_at $strip pc $pad_s $v 0.085 0.085
+        local_at $strip li $pad_s $v 0.165 0.085
+        local_at $strip mcon $pad_s $v 0.085 0.085
+        local_at $strip m1 $pad_s $v 0.145 0.145
     }
 
-    # Dummy gates are contacted on the far side and tied in li to their outer
+    # Dummy gates are contacted on the back side and tied in li to their outer
     # column, so that gate, drain and source share a net and LVS drops them.
-    foreach k $dummies {
-        set x [expr {$x0 + ($k + 0.5) * $pitch}]
-        set outer [expr {$k == 0 ? $x0 : $x0 + ($k + 1) * $pitch}]
-        set y [expr {-$half - $to_contact}]
-        local $strip poly [expr {$x - $cell_l / 2}] [expr {-$half}] [expr {$x + $right}] $y
-        centred $strip poly $x $y $pad 0.165
-        centred $strip pc $x $y 0.085 0.085
-        local $strip li [expr {min($x - 0.165, $outer - 0.085)}] [expr {$y - 0.085}] \
-            [expr {max($x + 0.165, $outer + 0.085)}] [expr {$y + 0.085}]
-        local $strip li [expr {$outer - 0.085}] [expr {$y - 0.085}] [expr {$outer + 0.085}] [expr {-$half}]
-    }
-    return $pins
-}
-
-proc strip_pins {strip} {
-    global dry
-    set dry 1
-    set pins [draw_strip $strip]
-    set dry 0
-    return $pins
-}
-
-# PLACEMENT
-
-# Both halves step out from the centre together, so that mirrored strips
-# land at mirrored places.  Returns {strip x0 flip} for each strip.
-proc place_row {sizes left_names right_names with_pair} {
-    set left [lmap names $left_names {device_strip $sizes $names}]
-    set right [lmap names $right_names {device_strip $sizes $names}]
-    set placed {}
-    if {$with_pair} {
-        set pair [pair_strip $sizes]
-        set half [snapped [expr {[dict get $pair width] / 2}]]
-        lappend placed [list $pair [expr {-$half}] 0]
-        set reach_left $half
-        set reach_right [expr {[dict get $pair width] - $half}]
-        set facing_left [dict get $pair margins L]
-        set facing_right [dict get $pair margins R]
-    } else {
-        set centre [spacing [dict get [lindex $left 0] margins R] [dict get [lindex $right 0] margins R]]
-        set reach_left [snapped [expr {$centre / 2}]]
-        set reach_right [expr {$centre - $reach_left}]
-        set facing_left {diff 1 m1 1 li 1 poly 1}
-        set facing_right $facing_left
-    }
-    foreach a $left b $right {
-        set at [expr {max($reach_left + [spacing $facing_left [dict get $a margins R]],
-                          $reach_right + [spacing $facing_right [dict get $b margins R]])}]
-        lappend placed [list $a [expr {-$at - [dict get $a width]}] 0]
-        lappend placed [list $b $at 1]
-        set reach_left [expr {$at + [dict get $a width]}]
-        set reach_right [expr {$at + [dict get $b width]}]
-        set facing_left [dict get $a margins L]
-        set facing_right [dict get $b margins L]
-    }
-    return $placed
-}
-
-# ROUTING
-
-proc free_for_riser {placed x} {
-    global riser_pitch
-    foreach other $placed {
-        if {abs($other - $x) < $riser_pitch} {
-            return 0
-        }
-    }
-    return 1
-}
-
-# nearest free riser place to want, free at -x too for a mirrored pair
-proc riser_place {placed want paired} {
-    global riser_pitch
-    set want [snapped $want]
-    for {set step 0} {1} {incr step} {
-        set x [expr {$want + ($step % 2 ? -1 : 1) * 0.005 * (($step + 1) / 2)}]
-        if {$paired && $x < $riser_pitch / 2} continue
-        if {[free_for_riser $placed $x] && (!$paired || [free_for_riser $placed [expr {-$x}]])} {
-            return $x
-        }
-    }
-}
-
-# among the net's pins and their mean, the place for the shortest tracks
-proc riser_want {xs net} {
-    set best {}
-    foreach x [concat [dict get $xs $net] [mean [dict get $xs $net]]] {
-        set length 0
-        foreach side {nmos pmos} {
-            set row [concat [dict get $xs $side,$net] $x]
-            set length [expr {$length + [tcl::mathfunc::max {*}$row] - [tcl::mathfunc::min {*}$row]}]
-        }
-        if {$best eq {} || $length < [lindex $best 0] - 1e-6} {
-            set best [list $length $x]
-        }
-    }
-    lindex $best 1
-}
-
-# One metal3 riser for each net of both rows.  Those of unpaired nets sit
-# nearest the centre, where they cross both nets of each pair alike.
-proc place_risers {xs nets} {
-    global mirrored
-    set risers [dict create]
-    set placed {}
-    foreach net $nets {
-        if {[lsearch -exact $mirrored $net] >= 0} continue
-        set x [riser_place $placed 0 0]
-        dict set risers $net $x
-        lappend placed $x
-    }
-    foreach {a b} $mirrored {
-        if {[lsearch -exact $nets $a] < 0} continue
-        set xa [riser_want $xs $a]
-        set xb [riser_want $xs $b]
-        set x [riser_place $placed [expr {abs($xb - $xa) / 2}] 1]
-        set sign [expr {$xb >= $xa ? 1 : -1}]
-        dict set risers $a [expr {-$sign * $x}]
-        dict set risers $b [expr {$sign * $x}]
-        lappend placed $x [expr {-$x}]
-    }
-    return $risers
-}
-
-proc fits {track span} {
-    lassign $span a b
-    foreach other $track {
-        lassign $other c d
-        if {$a < $d + 0.2 && $c < $b + 0.2} {
-            return 0
-        }
-    }
-    return 1
-}
-
-# Mirrored nets whose spans overlap stack as a palindrome, the first pair of
-# the order innermost, so that both nets of a pair see mirrored neighbours.
-proc pack_tracks {spans floors order} {
-    set stack {}
-    set groups {}
-    foreach names $order {
-        set group {}
-        foreach net $names {
-            if {[dict exists $spans $net]} {
-                lappend group $net
+    if {[dict get $strip tie]} {
+        set k 0
+        foreach gate $gates {
+            if {$gate eq "dummy"} {
+                set s [finger_s $strip $k]
+                set outer [column_s $strip [expr {$k == 0 ? 0 : $k + 1}]]
+                set v [expr {-$half - $to_contact}]
+                local $strip poly [expr {$s - $cell_l / 2}] [expr {-$half}] [expr {$s + $right}] $v
+                local_at $strip poly $s $v 0.135 0.165
+                local_at $strip pc $s $v 0.085 0.085
+                local $strip li [expr {min($s - 0.165, $outer - 0.085)}] [expr {$v - 0.085}] \
+                    [expr {max($s + 0.165, $outer + 0.085)}] [expr {$v + 0.085}]
+                local $strip li [expr {$outer - 0.085}] [expr {$v - 0.085}] [expr {$outer + 0.085}] [expr {-$half}]
             }
-        }
-        if {[llength $group] == 2 && ![fits [list [dict get $spans [lindex $group 0]]] \
-                [dict get $spans [lindex $group 1]]]} {
-            lappend stack $group
-        } elseif {[llength $group] > 0} {
-            lappend groups $group
+            incr k
         }
     }
+}
 
-    # stack
-    set result [dict create]
-    set size [llength $stack]
-    set start 0
-    set i 1
-    foreach pair $stack {
-        lassign $pair a b
-        set start [expr {max($start, [dict get $floors $a] - ($size - $i),
-                              [dict get $floors $b] - ($size - 1 + $i))}]
-        incr i
-    }
-    set i 1
-    foreach pair $stack {
-        lassign $pair a b
-        dict set result $a [expr {$start + $size - $i}]
-        dict set result $b [expr {$start + $size - 1 + $i}]
-        incr i
-    }
-
-    # the rest
-    set tracks [dict create]
-    foreach group $groups {
-        set floor [tcl::mathfunc::max {*}[lmap net $group {dict get $floors $net}]]
-        for {set t $floor} {1} {incr t} {
-            if {$t >= $start && $t < $start + 2 * $size} continue
-            set taken [expr {[dict exists $tracks $t] ? [dict get $tracks $t] : {}}]
-            set fits 1
-            foreach net $group {
-                if {![fits $taken [dict get $spans $net]]} {
-                    set fits 0
-                    break
-                }
-                lappend taken [dict get $spans $net]
-            }
-            if {$fits} {
-                dict set tracks $t $taken
-                foreach net $group {
-                    dict set result $net $t
-                }
-                break
-            }
-        }
-    }
-    return $result
+# li along a column from the diffusion middle out to a height v
+proc column_li {strip k v} {
+    set s [column_s $strip $k]
+    local $strip li [expr {$s - 0.085}] 0 [expr {$s + 0.085}] $v
 }
 
 # GUARD RINGS
@@ -799,11 +480,287 @@ proc ring {tap contact x1 y1 x2 y2} {
     }
 }
 
+# FLOORPLAN
+# Bottom to top: the input crossing, the tail device, the input pair, the
+# pulldowns with the precharge devices in small wells beside them, the latch
+# n pair and the output inverters' n devices; in the p well the latch p
+# pair, the inverters' p devices, the latch tail and the set-reset latch's p
+# devices; above it that latch's n devices and the clock inverter.  With nf
+# a multiple of 4 the input pair is turned, fingers across the cell, in two
+# columns in common centroid about a channel on the middle line where the
+# drain wires cross; otherwise it is one upright row.  The right half
+# mirrors the left, net for net.
+
+proc pair_columns {n drain} {
+    set columns {}
+    for {set k 0} {$k <= $n} {incr k} {
+        lappend columns [expr {$k % 2 ? $drain : "tail"}]
+    }
+    lappend columns [lindex $columns end]
+}
+
+proc pair_gates {n gate} {
+    concat [lrepeat $n $gate] dummy
+}
+
+proc columns_on {strip test} {
+    set result {}
+    set k 0
+    foreach net [dict get $strip columns] {
+        if {($net eq "tail") == ($test eq "tail")} {
+            lappend result $k
+        }
+        incr k
+    }
+    return $result
+}
+
+# A device on the middle line with nf fingers: drain columns on even
+# offsets from the middle, rail columns between, one gate contact.
+proc axis_strip {sizes group drain rail gate} {
+    set nf [dict get $sizes $group nf]
+    set start [expr {$nf % 2 ? 0 : $nf / 2}]
+    set columns {}
+    for {set k 0} {$k <= $nf} {incr k} {
+        lappend columns [expr {($k - $start) % 2 ? $rail : $drain}]
+    }
+    set strip [strip $sizes $group $columns [lrepeat $nf $gate]]
+    set p [dict get $strip pitch]
+    dict set strip s0 [expr {-$start * $p}]
+    if {$nf % 2} {
+        return [add_pad $strip $gate [expr {min($p / 2, $p - 0.42)}]]
+    }
+    add_pad $strip $gate 0
+}
+
+# Drain columns of an axis strip join on the back side at height v; rail
+# columns run out across the gate side to height w.
+proc axis_wiring {strip drain v w} {
+    set k 0
+    set drains {}
+    foreach net [dict get $strip columns] {
+        if {$net eq $drain} {
+            column_li $strip $k $v
+            lappend drains [column_s $strip $k]
+        } else {
+            column_li $strip $k $w
+        }
+        incr k
+    }
+    local $strip li [expr {[tcl::mathfunc::min {*}$drains] - 0.085}] [expr {$v - 0.17}] \
+        [expr {[tcl::mathfunc::max {*}$drains] + 0.085}] $v
+}
+
+# HALF
+
+proc half {plan} {
+    global side channel wire band well_over thin balance
+    dict with plan {}
+
+    # INPUT PAIR
+    draw_strip $upper
+    set u_drain [across $upper [expr {-([dict get $upper half] - 0.21)}]]
+    set ys {}
+    foreach k [columns_on $upper drain] {
+        lappend ys [column_s $upper $k]
+    }
+    set far [tcl::mathfunc::max {*}$ys]
+    if {$quad} {
+        draw_strip $lower
+
+        # tail columns to the middle line
+        foreach strip [list $upper $lower] {
+            foreach k [columns_on $strip tail] {
+                set y [column_s $strip $k]
+                put li 0 [expr {$y - 0.085}] [back_edge $strip] [expr {$y + 0.085}]
+            }
+        }
+        put li 0 $tail_top 0.085 [expr {$y_pair_top + 0.085}]
+
+        # Drains: dip runs from the upper left to the lower right in metal2,
+        # din is its mirror image and hops over dip's crossing in metal3.
+        foreach y $ys {
+            stack $u_drain $y m2 1
+            stack $u_drain [expr {2 * $y_middle - $y}] m2 1
+        }
+        set hop 0.38
+        if {$side < 0} {
+            # dip's wire runs on past its last drain contact, a dead end that
+            # matches the metal of din's hop
+            vwire m2 $u_drain $y_middle $y_exit $thin
+            hwire m2 $u_drain [expr {-$u_drain}] $y_middle $thin
+            vwire m2 [expr {-$u_drain}] $y_middle [expr {2 * $y_middle - $far - $balance}] $thin
+        } else {
+            vwire m2 $u_drain [expr {$y_middle + $hop}] $y_exit $thin
+            hwire m2 $u_drain 0 [expr {$y_middle + $hop}] $thin
+            via 0 [expr {$y_middle + $hop}] m2 m3 1
+            vwire m3 0 [expr {$y_middle - $hop}] [expr {$y_middle + $hop}] 0.30
+            via 0 [expr {$y_middle - $hop}] m2 m3 1
+            hwire m2 0 [expr {-$u_drain}] [expr {$y_middle - $hop}] $thin
+            vwire m2 [expr {-$u_drain}] [expr {$y_middle - $hop}] [expr {2 * $y_middle - $far}] $thin
+        }
+
+        # Inputs: INP from the upper left contact down the left side and
+        # across to the lower right one; INN the mirror image, crossing in
+        # the other metal.
+        lassign [pad_spot $upper] u_pad y_pad_upper
+        lassign [pad_spot $lower] - y_pad_lower
+        hwire m1 $u_pad $u_side $y_pad_upper 0.23
+        vwire m1 $u_side $y_inputs $y_pad_upper 0.23
+        via $u_side $y_inputs m1 xm
+        hwire xm [expr {-$u_pad}] $u_side $y_inputs $wire
+        vwire xm [expr {-$u_pad}] $y_inputs $y_inputs_up $wire
+        via [expr {-$u_pad}] $y_inputs_up m1 xm
+        vwire m1 [expr {-$u_pad}] $y_inputs_up $y_pad_lower 0.23
+    } else {
+        foreach k [columns_on $upper tail] {
+            column_li $upper $k [expr {-([dict get $upper half] + 0.275 + [dict get $upper drop])}]
+        }
+        set y_tail [expr {[back_edge $upper] - 0.275 - [dict get $upper drop]}]
+        put li 0 [expr {$y_tail - 0.085}] [expr {[column_s $upper [lindex [columns_on $upper tail] end]] + 0.085}] \
+            [expr {$y_tail + 0.085}]
+        set y_drain [column_v $upper -1]
+        foreach k [columns_on $upper drain] {
+            stack [column_s $upper $k] $y_drain m2
+        }
+        hwire m2 [column_s $upper [lindex [columns_on $upper drain] 0]] \
+            [column_s $upper [lindex [columns_on $upper drain] end]] $y_drain 0.26
+        vwire m2 [column_s $upper 1] $y_drain $y_exit 0.26
+        set u_drain [column_s $upper 1]
+    }
+
+    # PULLDOWN, LATCH N, OUTPUT INVERTER N
+    draw_strip $pull
+    draw_strip $latch_n
+    draw_strip $buffer_n
+    lassign [pad_spot $pull] u_pull y_pull
+    set a [column_s $pull 0]
+    hwire m2 $u_drain $u_precharge $y_pull $thin
+    via $u_pull $y_pull m1 m2
+    put li [expr {$a - 0.085}] [dict get $pull v0] [expr {$a + 0.085}] [dict get $latch_n v0]
+    foreach strip [list $pull $latch_n] {
+        set u [column_s $strip 1]
+        put li [expr {$u - 0.085}] [dict get $strip v0] [expr {$u + 0.085}] $y_vss
+    }
+    put li [expr {[column_s $latch_n 1] - 0.085}] [expr {$y_vss - 0.085}] $u_ring [expr {$y_vss + 0.085}]
+    set u [column_s $buffer_n 0]
+    put li [expr {$u - 0.085}] $y_vss [expr {$u + 0.085}] [dict get $buffer_n v0]
+
+    # precharge device in its own well
+    draw_strip $precharge
+    set y_precharge [column_v $precharge -1]
+    vwire m2 $u_precharge $y_pull $y_precharge $thin
+    stack $u_precharge $y_precharge m2
+    column_li $precharge 1 [expr {-[dict get $precharge half] - 0.5}]
+    lassign [pocket_box $precharge] x1 y1 x2 y2
+    ring nsd nsc [expr {min($side * $x1, $side * $x2)}] $y1 [expr {max($side * $x1, $side * $x2)}] $y2
+    put nwell [expr {$x1 - $band - $well_over}] [expr {$y1 - $band - $well_over}] \
+        [expr {$x2 + $band + $well_over}] [expr {$y2 + $band + $well_over}]
+    set u_strap [expr {$x2 + $band / 2}]
+    via $u_strap [expr {$y2 + $band / 2}] m1 m2
+    via $u_strap [expr {$y_pring - $band / 2}] m1 m2
+    vwire m2 $u_strap [expr {$y2 + $band / 2}] [expr {$y_pring - $band / 2}] 0.26
+
+    # LATCH P, OUTPUT INVERTER P
+    draw_strip $latch_p
+    draw_strip $buffer_p
+    column_li $latch_p 1 [expr {-[dict get $latch_p half] - 0.36}]
+    put li 0 [expr {$y_lt - 0.085}] [expr {[column_s $latch_p 1] + 0.085}] [expr {$y_lt + 0.085}]
+    set u [column_s $buffer_p 0]
+    column_li $buffer_p 0 [expr {-[dict get $buffer_p half] - 0.36}]
+    put li [expr {$u - 0.085}] [expr {$y_lt - 0.085}] $u_ring [expr {$y_lt + 0.085}]
+
+    # output inverter gates, each from the latch device beside it
+    foreach latch [list $latch_n $latch_p] buffer [list $buffer_n $buffer_p] {
+        lassign [pad_spot $buffer] u_gate y_gate
+        set y [column_v $latch 1]
+        hwire m1 $a $u_gate $y 0.23
+        vwire m1 $u_gate $y $y_gate 0.23
+    }
+    set u [column_s $buffer_n 1]
+    stack $u [column_v $buffer_n 1] m2
+    stack $u [column_v $buffer_p 1] m2
+    vwire m2 $u [column_v $buffer_n 1] [column_v $buffer_p 1] 0.26
+
+    # LATCH CROSSING
+    set y_drain_n [column_v $latch_n 1]
+    set y_drain_p [column_v $latch_p 1]
+    cross $a $y_drain_n $y_drain_p [pad_spot $latch_n] [lindex [pad_spot $latch_p] 1]
+
+    # SET-RESET LATCH
+    draw_strip $sr_p
+    draw_strip $sr_n
+    set y_low [column_v $sr_p 1]
+    cross $a $y_low [column_v $sr_n 1] [pad_spot $sr_p] [lindex [pad_spot $sr_n] 1]
+    set u [column_s $sr_p 2]
+    stack $u $y_low m1
+    hwire m1 $a $u $y_low 0.23
+    column_li $sr_p 1 [expr {-[dict get $sr_p half] - 0.3}]
+    column_li $sr_n 2 [expr {-[dict get $sr_n half] - 0.7}]
+
+    # set input from the output inverter
+    set u [column_s $buffer_n 1]
+    lassign [pad_spot $sr_p 1] u_set_p y_set_p
+    lassign [pad_spot $sr_n 1] u_set_n y_set_n
+    vwire m2 $u [column_v $buffer_p 1] $y_set_n 0.26
+    via $u_set_p $y_set_p m1 m2
+    hwire m2 $u_set_p $u $y_set_p 0.26
+    via $u_set_n $y_set_n m1 m2
+    hwire m2 $u_set_n $u $y_set_n 0.26
+
+    # substrate rings joined
+    set u [expr {$u_ring + $band / 2}]
+    via $u [expr {$n_top + $band / 2}] m1 m2
+    via $u [expr {$n2_bottom - $band / 2}] m1 m2
+    vwire m2 $u [expr {$n_top + $band / 2}] [expr {$n2_bottom - $band / 2}] 0.26
+
+    # CLOCK
+    lassign [pad_spot $precharge] u y
+    via $u $y m1 m3
+    hwire m3 $u $u_clk $y 0.30
+    via $u_clk $y m2 m3
+    vwire m2 $u_clk $y_clk $y 0.26
+}
+
+# Each net of a cross-coupled pair runs in metal2 from its drains, at u
+# between y_low and y_high, to the far gates at -b, each cross wire at its
+# own height, and bridges the other net's cross wire in metal3, so that the
+# two halves carry the same metal.  The outer bridge contacts land on the
+# drain contacts.
+proc cross {a y_low y_high pad_low y_pad_high} {
+    global side thin
+    lassign $pad_low b y_pad_low
+    set hop [expr {$thin / 2 + 0.325}]
+    set y_low_cross [expr {$y_low + 0.73}]
+    set y_high_cross [expr {$y_high - 0.73}]
+    set y_own [expr {$side < 0 ? $y_low_cross : $y_high_cross}]
+    set y_other [expr {$side < 0 ? $y_high_cross : $y_low_cross}]
+    stack $a $y_low m2
+    stack $a $y_high m2
+    vwire m2 $a $y_low [expr {$y_other - $hop}] $thin
+    vwire m2 $a [expr {$y_other + $hop}] $y_high $thin
+    via $a [expr {$y_other - $hop}] m2 m3
+    via $a [expr {$y_other + $hop}] m2 m3
+    vwire m3 $a [expr {$y_other - $hop}] [expr {$y_other + $hop}] 0.30
+    via [expr {-$b}] $y_pad_low m1 m2
+    via [expr {-$b}] $y_pad_high m1 m2
+    vwire m2 [expr {-$b}] $y_pad_low $y_pad_high $thin
+    hwire m2 $a [expr {-$b}] $y_own $thin
+}
+
+# inner edges of the ring of the precharge device's well, in u and y
+proc pocket_box {strip} {
+    set a [column_s $strip 0]
+    set b [column_s $strip [llength [dict get $strip gates]]]
+    set y [lindex [pad_spot $strip] 1]
+    list [expr {min($a, $b) - 0.445}] [expr {[back_edge $strip] - 0.30}] \
+        [expr {max($a, $b) + 0.445}] [expr {$y + 0.35}]
+}
+
 # MAIN
 
 proc build {} {
-    global env ports gap band well_gap widest track_pitch track_start mirrored track_order
-    global nmos_left nmos_right pmos_left pmos_right
+    global env ports side band well_gap well_over channel wire
 
     foreach name {SIZES GDS} {
         if {![info exists env($name)]} {
@@ -811,227 +768,257 @@ proc build {} {
         }
     }
     set sizes [read_sizes $env(SIZES)]
+    foreach group {precharge clock_n clock_p latch_p latch_n pulldown buffer_n buffer_p sr_n sr_p} {
+        if {[dict get $sizes $group nf] != 1} {
+            error "group '$group' has [dict get $sizes $group nf] fingers; the floorplan places it as one"
+        }
+    }
 
     drc off
     snap internal
     cellname create comparator
     load comparator
 
-    # ROWS
-    # The n strips' diffusion bottoms and the p strips' diffusion tops start
-    # at y = 0; the p row moves up once the track counts are known.
-    set placed [dict create]
-    set reach [dict create]
-    foreach side {nmos pmos} sense {1 -1} {
-        set strips {}
-        set near 0
-        set far 0
-        foreach item [place_row $sizes [set ${side}_left] [set ${side}_right] [expr {$side eq "nmos"}]] {
-            lassign $item strip x0 flip
-            set half [dict get $strip half]
-            lappend strips [place_strip $strip $x0 $flip [expr {$sense * $half}] $sense]
-            set near [expr {max($near, $half + [strip_near $strip])}]
-            set far [expr {min($far, $half + [strip_far $strip])}]
-        }
-        dict set placed $side $strips
-        dict set reach $side [list $far $near]
+    # TAIL
+    # With the pair in two columns its inputs cross below the tail device,
+    # unless a finger that tall would leave its middle beyond the latch-up
+    # reach of the ring below; then they cross above it.
+    set nf [dict get $sizes input nf]
+    set quad [expr {$nf % 4 == 0}]
+    set below [expr {$quad && 1.635 + [dict get $sizes tail w] / 2 < 14.5}]
+    set y_inputs 0.35
+    set y_inputs_up [expr {$y_inputs + 0.55}]
+    set y_clk [expr {$below ? $y_inputs_up + 0.46 : 0.35}]
+    set tail [axis_strip $sizes tail tail VSS CLK]
+    set tail [place $tail [dict get $tail s0] 1 [expr {$y_clk + [pad_v $tail]}] -1]
+    set tail_top [back_edge $tail]
+    set base $tail_top
+    if {$quad && !$below} {
+        set y_inputs [expr {$tail_top + 0.35}]
+        set y_inputs_up [expr {$y_inputs + 0.55}]
+        set base [expr {$y_inputs_up + 0.3}]
     }
 
-    # NETS
-    set nets [dict create nmos {} pmos {}]
-    set xs [dict create]
-    foreach side {nmos pmos} sense {1 -1} {
-        set floors [dict create]
-        foreach strip [dict get $placed $side] {
-            foreach pin [strip_pins $strip] {
-                lassign $pin net x y1 y2 kind limit
-                if {$kind eq "rail"} continue
-                dict lappend xs $side,$net $x
-                dict lappend xs $net $x
-                if {![dict exists $floors $net]} {
-                    dict lappend nets $side $net
-                    dict set floors $net 0
-                }
-                if {$limit ne {}} {
-                    set rise [expr {$sense * ($limit - $sense * $track_start)}]
-                    set floor [expr {int(ceil($rise / $track_pitch - 1e-6))}]
-                    dict set floors $net [expr {max([dict get $floors $net], $floor)}]
-                }
-            }
+    # INPUT PAIR
+    set n [expr {$quad ? $nf / 2 : $nf}]
+    set upper [strip $sizes input [pair_columns $n dip] [pair_gates $n INP]]
+    set lower [strip $sizes input [pair_columns $n din] [pair_gates $n INN]]
+    if {[dict get $sizes input w] >= 1.0} {
+        dict set upper reach {dip 0.5 tail 0.75}
+        dict set lower reach {din 0.5 tail 0.75}
+    }
+    set pitch [dict get $upper pitch]
+    set half_pair [dict get $upper half]
+    if {$quad} {
+        set y_middle [expr {$base + 0.445 + ($n + 1) * $pitch}]
+        set u_column [expr {$channel / 2 + $half_pair}]
+        set upper [place $upper $y_middle 1 $u_column 1 1]
+        set lower [place $lower $y_middle -1 $u_column 1 1]
+        set upper [add_pad $upper INP [expr {$y_middle + $n * $pitch / 2}]]
+        set lower [add_pad $lower INN [expr {$y_middle - $n * $pitch / 2}]]
+        set y_pair_top [column_s $upper [expr {$n + 1}]]
+        set pair_top [expr {$y_pair_top + 0.145}]
+        set u_side [expr {[lindex [pad_spot $upper] 0] + 0.45}]
+        set pair_reach [expr {$u_side + 0.115}]
+    } else {
+        # one upright row, contacts on top, drains and tail joined below
+        set y_middle 0
+        set drop [expr {$n % 2 ? 0.34 : 0}]
+        set u_c [expr {$n * $pitch / 2}]
+        set v_pad {}
+        if {$n == 1} {
+            # Lone fingers on the two nets meet at the middle: their contacts
+            # move out, and up clear of the dummies' poly ends.
+            set u_c [expr {$pitch / 2 + 0.06}]
+            set v_pad [expr {[dict get $upper edge] + 0.505}]
         }
-        dict set floors_of $side $floors
+        set upper [add_pad $upper INP $u_c $v_pad]
+        dict set upper drop $drop
+        set back [expr {$tail_top + 0.30 + 0.275 + $drop}]
+        set upper [place $upper 0 1 [expr {$back + $half_pair}] 1]
+        set y_pair_top 0
+        set pair_top [lindex [pad_spot $upper] 1]
+        set u_side 0
+        set pair_reach [expr {[column_s $upper [expr {$n + 1}]] + 0.145}]
     }
 
-    # RISERS
-    set both {}
-    foreach net [dict get $nets nmos] {
-        if {[lsearch -exact [dict get $nets pmos] $net] >= 0} {
-            lappend both $net
+    # PULLDOWN AND PRECHARGE
+    set a 0.34
+    set b [expr {$a + 0.46}]
+    set pull [strip $sizes pulldown {outp VSS} {dip}]
+    set pitch_pull [dict get $pull pitch]
+    set pull [add_pad $pull dip [expr {$a + $pitch_pull / 2}]]
+    set y_pull [expr {$pair_top + ($quad ? 0.45 : 0.55)}]
+    set pull [place $pull $a 1 [expr {$y_pull + [pad_v $pull]}] -1]
+    set precharge [strip $sizes precharge {dip VDD} {CLK}]
+    set well_left [expr {$a + $pitch_pull + 0.145 + 0.34}]
+    set u_precharge [expr {$well_left + $well_over + $band + 0.445}]
+    set p4 [dict get $precharge pitch]
+    set precharge [add_pad $precharge CLK [expr {$u_precharge + $p4 / 2}]]
+    set bottom [expr {max($pair_top + 0.34, $y_pull - 0.5) + $well_over + $band + 0.30}]
+    set precharge [place $precharge $u_precharge 1 [expr {$bottom + [dict get $precharge half]}] 1]
+    lassign [pocket_box $precharge] - - - pocket_top
+    set y_vss [expr {max($pocket_top + $band + $well_over + 0.2, [back_edge $pull] + 0.275)}]
+
+    # LATCH N, OUTPUT INVERTER N
+    set latch_n [strip $sizes latch_n {outp VSS} {outn}]
+    set latch_n [add_pad $latch_n outn $b]
+    set latch_n [place $latch_n $a 1 [expr {$y_vss + 0.275 + [dict get $latch_n half]}] 1]
+    set buffer_n [strip $sizes buffer_n {VSS sn} {outp}]
+    set u_buffer [expr {$a + [dict get $latch_n pitch] + 0.56}]
+    set u_gate [expr {$u_buffer - 0.03}]
+    set buffer_n [add_pad $buffer_n outp $u_gate]
+    set buffer_n [place $buffer_n $u_buffer 1 [expr {$y_vss + 0.275 + [dict get $buffer_n half]}] 1]
+    set y_latch_gate [lindex [pad_spot $latch_n] 1]
+    set n_top [expr {max($y_latch_gate, [lindex [pad_spot $buffer_n] 1]) + 0.35}]
+
+    # P WELL
+    set well_bottom [expr {$n_top + $band + $well_gap}]
+    set y_pring [expr {$well_bottom + $well_over + $band}]
+    set latch_p [strip $sizes latch_p {outp lt} {outn}]
+    set latch_p [add_pad $latch_p outn $b]
+    set latch_p [place $latch_p $a 1 [expr {$y_pring + 0.35 + [pad_v $latch_p]}] -1]
+    set buffer_p [strip $sizes buffer_p {VDD sn} {outp}]
+    set buffer_p [add_pad $buffer_p outp $u_gate]
+    set buffer_p [place $buffer_p $u_buffer 1 [expr {$y_pring + 0.35 + [pad_v $buffer_p]}] -1]
+    set y_lt [expr {max([back_edge $latch_p], [back_edge $buffer_p]) + 0.275}]
+
+    # LATCH TAIL, CLOCK INVERTER P
+    set lt_tail [axis_strip $sizes latch_tail lt VDD clkb]
+    set lt_tail [place $lt_tail [dict get $lt_tail s0] 1 [expr {$y_lt + 0.275 + [dict get $lt_tail half]}] 1]
+    set y_tail_gate [lindex [pad_spot $lt_tail] 1]
+    set u_set [column_s $buffer_n 1]
+    set u_clock [expr {$u_set + 0.45}]
+    set clock_p [strip $sizes clock_p {VDD clkb} {CLK}]
+    set clock_p [add_pad $clock_p CLK [expr {$u_clock - 0.02}]]
+    set clock_p [place $clock_p $u_clock 1 [expr {$y_lt + 0.275 + [dict get $clock_p half]}] 1]
+    set y_clock [lindex [pad_spot $clock_p] 1]
+    set y_vdd [expr {max($y_tail_gate, $y_clock) + 0.34}]
+
+    # SET-RESET LATCH P
+    set sr_p [strip $sizes sr_p {Q VDD Q} {QB sn}]
+    set pitch_sr [dict get $sr_p pitch]
+    set sr_p [add_pad $sr_p QB $b [expr {[dict get $sr_p edge] + 0.505}]]
+    set sr_p [add_pad $sr_p sn [expr {$a + 1.5 * $pitch_sr}] [expr {-[dict get $sr_p half] - 0.615}]]
+    set sr_p [place $sr_p $a 1 [expr {$y_vdd + 0.275 + [dict get $sr_p half]}] 1]
+    set p_top [expr {[lindex [pad_spot $sr_p] 1] + 0.35}]
+
+    # SECOND N REGION: set-reset latch n, clock inverter n
+    set well_top [expr {$p_top + $band + $well_over}]
+    set n2_bottom [expr {$well_top + $well_gap + $band}]
+    set sr_n [strip $sizes sr_n {Q qs VSS} {sn QB}]
+    set pitch_sr [dict get $sr_n pitch]
+    set sr_n [add_pad $sr_n QB $b [expr {[dict get $sr_n edge] + 0.505}]]
+    set sr_n [add_pad $sr_n sn [expr {$a + 0.5 * $pitch_sr}] [expr {-[dict get $sr_n half] - 0.275}]]
+    set sr_n [place $sr_n $a 1 [expr {$n2_bottom + 0.35 + [dict get $sr_n edge] + 0.505}] -1]
+    set clock_n [strip $sizes clock_n {VSS clkb} {CLK}]
+    set clock_n [add_pad $clock_n CLK [expr {$u_clock - 0.02}]]
+    set clock_n [place $clock_n $u_clock 1 [expr {$n2_bottom + 0.35 + [pad_v $clock_n]}] -1]
+    set n2_top [expr {max([lindex [pad_spot $sr_n 1] 1], [back_edge $clock_n]) + 0.35}]
+
+    # WIDTH
+    lassign [pocket_box $precharge] - - x2
+    set u_clk [expr {max($pair_reach + 0.45, $x2 + $band / 2 + 0.40)}]
+    set u_ring [expr {max($u_clk + 0.30, $x2 + $band + $well_over + $well_gap)}]
+    foreach strip [list $tail $lt_tail $clock_p $clock_n] {
+        foreach k [list 0 [llength [dict get $strip gates]]] {
+            set u_ring [expr {max($u_ring, abs([column_s $strip $k]) + 0.445)}]
         }
     }
-    set risers [place_risers $xs $both]
 
-    # TRACKS
-    set tracks [dict create]
-    set spans [dict create]
-    set counts [dict create]
-    foreach side {nmos pmos} {
-        set side_spans [dict create]
-        foreach net [dict get $nets $side] {
-            set net_xs [dict get $xs $side,$net]
-            if {[dict exists $risers $net]} {
-                lappend net_xs [dict get $risers $net]
-            } elseif {[llength $net_xs] < 2} {
-                continue
-            }
-            if {[lsearch -exact $mirrored $net] < 0} {
-                # a net of both halves reaches equally far into each
-                set extent [tcl::mathfunc::max {*}[lmap x $net_xs {expr {abs($x)}}]]
-                lappend net_xs [expr {-$extent}] $extent
-            }
-            dict set side_spans $net [list [expr {[tcl::mathfunc::min {*}$net_xs] - 0.2}] \
-                [expr {[tcl::mathfunc::max {*}$net_xs] + 0.2}]]
-        }
-        set order $track_order
-        foreach net [dict keys $side_spans] {
-            if {[lsearch -exact [join $order] $net] < 0} {
-                lappend order $net
-            }
-        }
-        set side_tracks [pack_tracks $side_spans [dict get $floors_of $side] $order]
-        dict set tracks $side $side_tracks
-        dict set spans $side $side_spans
-        dict set counts $side [expr {[tcl::mathfunc::max -1 {*}[dict values $side_tracks]] + 1}]
+    # HALVES
+    set y_exit $y_pull
+    set plan [dict create quad $quad upper $upper lower $lower y_middle $y_middle y_inputs $y_inputs y_inputs_up $y_inputs_up \
+        y_pair_top $y_pair_top tail_top $tail_top y_exit $y_exit u_side $u_side \
+        pull $pull latch_n $latch_n buffer_n $buffer_n latch_p $latch_p precharge $precharge \
+        buffer_p $buffer_p y_vss $y_vss y_lt $y_lt y_pring $y_pring u_precharge $u_precharge u_clk $u_clk u_ring $u_ring \
+        y_clk $y_clk sr_p $sr_p sr_n $sr_n n_top $n_top n2_bottom $n2_bottom]
+    foreach side {-1 1} {
+        half $plan
     }
+    set side 1
 
-    # VERTICAL PLAN
-    # ring edges
-    foreach side {nmos pmos} {
-        lassign [dict get $reach $side] far near
-        set last_track [expr {$track_start + ([dict get $counts $side] - 1) * $track_pitch}]
-        dict set inner $side [list [expr {min(-$gap, $far - 0.2)}] \
-            [expr {max($near + 0.2, $last_track + 0.16 + 0.14)}]]
-    }
-    lassign [dict get $inner nmos] n_ring_bottom n_ring_top
-    set well_bottom [expr {$n_ring_top + $band + $well_gap}]
-    set p_ring_bottom [expr {$well_bottom + 0.18 + $band}]
-    lassign [dict get $inner pmos] p_far p_near
-    set lift [snapped [expr {$p_ring_bottom + $p_near}]]
-    set p_ring_top [expr {$lift - $p_far}]
+    # MIDDLE
+    draw_strip $tail
+    axis_wiring $tail tail [expr {-[dict get $tail half] - 0.19}] [expr {[dict get $tail v0] + 0.1}]
 
-    # p row moved up
-    set strips {}
-    foreach strip [dict get $placed pmos] {
-        lassign [dict get $strip place] x0 flip centre sense
-        lappend strips [place_strip $strip $x0 $flip [expr {$centre + $lift}] $sense]
-    }
-    dict set placed pmos $strips
-
-    # DEVICES
-    set left 0
-    set right 0
-    set ring_side {diff 0 m1 0 li 0 poly 0}
-    set pins [dict create]
-    foreach side {nmos pmos} {
-        foreach strip [dict get $placed $side] {
-            dict lappend pins $side {*}[draw_strip $strip]
-            lassign [dict get $strip place] x0 flip
-            set margins [dict get $strip margins L]
-            set clear [expr {max($gap - [dict get $margins diff], [spacing $margins $ring_side])}]
-            if {$flip} {
-                set right [expr {max($right, $x0 + [dict get $strip width] + $clear)}]
-            } else {
-                set left [expr {min($left, $x0 - $clear)}]
-            }
+    # A tail finger reaching past the latch-up reach of the ring below gets
+    # a substrate tap column at each end.
+    if {$tail_top > 14.5} {
+        set y1 [expr {[gate_edge $tail] + 0.3}]
+        foreach k [list 0 [llength [dict get $tail gates]]] sign {-1 1} {
+            set u [expr {[column_s $tail $k] + $sign * 0.56}]
+            put psd [expr {$u - 0.115}] $y1 [expr {$u + 0.115}] $tail_top
+            put psc [expr {$u - 0.085}] [expr {$y1 + 0.2}] [expr {$u + 0.085}] [expr {$tail_top - 0.2}]
+            put li [expr {$u - 0.085}] -0.1 [expr {$u + 0.085}] $tail_top
         }
     }
-    dict for {net x} $risers {
-        set left [expr {min($left, $x - 0.2)}]
-        set right [expr {max($right, $x + 0.2)}]
+    lassign [pad_spot $tail] u
+    via $u $y_clk m1 m2
+    hwire m2 [expr {-$u_clk}] [expr {max($u_clk, $u)}] $y_clk 0.26
+    if {!$quad} {
+        put li -0.085 $tail_top 0.085 [expr {[back_edge $upper] - 0.275 - [dict get $upper drop]}]
     }
+    draw_strip $lt_tail
+    axis_wiring $lt_tail lt [expr {-[dict get $lt_tail half] - 0.19}] [expr {$y_vdd - [dict get $lt_tail v0] + 0.085}]
+    put li [expr {-$u_ring}] [expr {$y_vdd - 0.085}] $u_ring [expr {$y_vdd + 0.085}]
+
+    # clock inverter, on the right
+    draw_strip $clock_p
+    draw_strip $clock_n
+    column_li $clock_p 0 [expr {-[dict get $clock_p half] - 0.2}]
+    column_li $clock_n 0 [expr {[dict get $clock_n v0] - $n2_top - 0.1}]
+    lassign [pad_spot $clock_p] u y_clock_p
+    lassign [pad_spot $clock_n] - y_clock_n
+    via $u $y_clock_p m1 m3
+    via $u $y_clock_n m1 m3
+    vwire m3 $u $y_clock_p $y_clock_n 0.30
+    hwire m3 $u $u_clk $y_clock_p 0.30
+    via $u_clk $y_clock_p m2 m3
+    lassign [pad_spot $precharge] - y_precharge
+    vwire m2 $u_clk $y_precharge $y_clock_p 0.26
+    set u [column_s $clock_p 1]
+    set y_clkb [column_v $clock_p -1]
+    stack $u $y_clkb m3
+    stack $u [column_v $clock_n 1] m2
+    vwire m2 $u $y_clkb [column_v $clock_n 1] 0.26
+    lassign [pad_spot $lt_tail] u_tail_gate y_tail_pad
+    hwire m3 $u_tail_gate $u $y_clkb 0.30
+    vwire m3 $u_tail_gate $y_clkb $y_tail_pad 0.30
+    via $u_tail_gate $y_tail_pad m1 m3
 
     # GUARD RINGS
-    ring psd psc $left $n_ring_bottom $right $n_ring_top
-    ring nsd nsc $left $p_ring_bottom $right $p_ring_top
-    shape nwell [expr {$left - $band - 0.18}] $well_bottom \
-        [expr {$right + $band + 0.18}] [expr {$p_ring_top + $band + 0.18}]
-
-    # ROUTES
-    set labels [dict create]
-    set riser_ends [dict create]
-    foreach side {nmos pmos} {
-        # track base and rail side
-        if {$side eq "nmos"} {
-            set base $track_start
-            set sense 1
-            set ring_middle [expr {$n_ring_bottom - $band / 2}]
-        } else {
-            set base [expr {$lift - $track_start}]
-            set sense -1
-            set ring_middle [expr {$p_ring_top + $band / 2}]
-        }
-
-        # tracks
-        set track_y [dict create]
-        dict for {net t} [dict get $tracks $side] {
-            set y [expr {$base + $sense * $t * $track_pitch}]
-            dict set track_y $net $y
-            lassign [dict get $spans $side $net] from to
-            shape m2 $from [expr {$y - 0.14}] $to [expr {$y + 0.14}]
-            dict set labels $net [list m2 [expr {$from + 0.2}] $y]
-            if {[dict exists $risers $net]} {
-                via2 [dict get $risers $net] $y
-                dict set riser_ends $net $side $y
-            }
-        }
-
-        # stubs
-        foreach pin [dict get $pins $side] {
-            lassign $pin net x y1 y2 kind
-            if {$kind eq "rail"} {
-                shape m1 [expr {$x - 0.115}] $y1 [expr {$x + 0.115}] $ring_middle
-            } elseif {[dict exists $track_y $net]} {
-                set y [dict get $track_y $net]
-                shape m1 [expr {$x - 0.115}] [expr {min($y1, $y - 0.16)}] \
-                    [expr {$x + 0.115}] [expr {max($y2, $y + 0.16)}]
-                via1 $x $y
-            } else {
-                if {$kind eq "exit"} {
-                    # a gate pad alone is under the metal1 minimum area
-                    shape m1 [expr {$x - 0.115}] [expr {$y1 - 0.2}] [expr {$x + 0.115}] [expr {$y2 + 0.2}]
-                }
-                dict set labels $net [list m1 $x $y1]
-            }
-        }
-    }
-
-    # Both risers of a mirrored pair run between the same heights, so that
-    # they cross the same tracks.
-    dict for {net ends} $riser_ends {
-        set x [dict get $risers $net]
-        set low [dict get $ends nmos]
-        set high [dict get $ends pmos]
-        set index [lsearch -exact $mirrored $net]
-        if {$index >= 0} {
-            set other [dict get $riser_ends [lindex $mirrored [expr {$index ^ 1}]]]
-            set low [expr {min($low, [dict get $other nmos])}]
-            set high [expr {max($high, [dict get $other pmos])}]
-        }
-        shape m3 [expr {$x - 0.165}] $low [expr {$x + 0.165}] $high
-        dict set labels $net [list m3 $x [expr {($low + $high) / 2}]]
-    }
-    # supplies on the rings
-    dict set labels VSS [list m1 [expr {$left + 0.6}] [expr {$n_ring_bottom - $band / 2}]]
-    dict set labels VDD [list m1 [expr {$left + 0.6}] [expr {$p_ring_top + $band / 2}]]
+    ring psd psc [expr {-$u_ring}] 0 $u_ring $n_top
+    ring nsd nsc [expr {-$u_ring}] $y_pring $u_ring $p_top
+    ring psd psc [expr {-$u_ring}] $n2_bottom $u_ring $n2_top
+    shape nwell [expr {-$u_ring - $band - $well_over}] $well_bottom \
+        [expr {$u_ring + $band + $well_over}] [expr {$p_top + $band + $well_over}]
 
     paint_all
 
     # PORTS
+    set y_out [column_v $sr_p 1]
+    lassign [pad_spot $pull] u_pull y_pull
+    set labels [dict create \
+        CLK [list m2 [expr {-$u_clk}] $y_clk] \
+        Q [list m2 [expr {-$a}] $y_out] \
+        QB [list m2 $a $y_out] \
+        VDD [list m1 [expr {-$u_ring - $band / 2}] [expr {$p_top - 0.3}]] \
+        VSS [list m1 [expr {-$u_ring - $band / 2}] 0.3] \
+        dip [list m1 [expr {-$u_pull}] $y_pull] \
+        din [list m1 $u_pull $y_pull] \
+        outp [list m2 [expr {-$a}] [expr {$n_top - 0.3}]] \
+        outn [list m2 $a [expr {$n_top - 0.3}]]]
+    if {$quad} {
+        dict set labels INP [list m2 [expr {-$u_side}] $y_inputs]
+        dict set labels INN [list m3 $u_side $y_inputs]
+    } else {
+        lassign [pad_spot $upper] u y
+        dict set labels INP [list m1 [expr {-$u}] $y]
+        dict set labels INN [list m1 $u $y]
+    }
     set index 1
     foreach port $ports {
-        if {![dict exists $labels $port]} {
-            error "port $port has no metal to carry its label"
-        }
         lassign [dict get $labels $port] layer x y
         set_box [expr {$x - 0.05}] [expr {$y - 0.05}] [expr {$x + 0.05}] [expr {$y + 0.05}]
         label $port c [dict get {m1 metal1 m2 metal2 m3 metal3} $layer]

@@ -22,6 +22,9 @@ GROUPS = {
     "sr_p": "pfet",
 }
 
+# The layout places these groups as one finger each.
+SINGLE_FINGER = ("precharge", "clock_n", "clock_p", "latch_p", "latch_n", "pulldown", "buffer_n", "buffer_p", "sr_n", "sr_p")
+
 # name, group, drain, gate, source, bulk
 DEVICES = (
     # PREAMPLIFIER
@@ -110,6 +113,8 @@ def parse_sizes(text, source="size table"):
         l = _number(l_text, where)
         if not nf_text.isdigit() or int(nf_text) < 1:
             raise SizeError(f"{where}: finger count {nf_text!r} is not a whole number of at least 1")
+        if group in SINGLE_FINGER and int(nf_text) != 1:
+            raise SizeError(f"{where}: group {group!r} has {nf_text} fingers; the floorplan places it as one")
         if not kit.MIN_WIDTH <= w <= kit.MAX_WIDTH:
             raise SizeError(f"{where}: w = {w} um is outside {kit.MIN_WIDTH} to {kit.MAX_WIDTH} um")
         if not kit.MIN_LENGTH <= l <= kit.MAX_LENGTH:

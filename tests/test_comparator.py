@@ -36,6 +36,7 @@ def test_limits_themselves_are_legal():
         ("fraction_fingers", "finger count"),
         ("twice", "given twice"),
         ("unknown_group", "unknown group"),
+        ("fingered_pulldown", "places it as one"),
     ],
 )
 def test_bad_tables_fail(case, message):

@@ -41,6 +41,7 @@ def test_generator_draws_the_table(tmp_path):
         ("wrong_device", "must be an nfet"),
         ("fraction_fingers", "finger count"),
         ("twice", "given twice"),
+        ("fingered_pulldown", "places it as one"),
         ("absent", "missing"),
     ],
 )

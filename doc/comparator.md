@@ -27,6 +27,31 @@ The sizes are kept in cells/comparator.sizes, from which `segment-sizer netlist 
 | buffer_n, buffer_p | M15 to M18 | nfet_01v8, pfet_01v8 | 0.42 | 0.15 | 1 |
 | sr_n, sr_p | M19 to M26 | nfet_01v8, pfet_01v8 | 0.42 | 0.15 | 1 |
 
+## Sizing
+
+The comparator is sized by hand from first-order numbers and then stepped with the noise bench on Magic extractions of each candidate. The two constraints pull in opposite directions across the common-mode range.
+
+- Noise is worst at 125 C. Equations (2) and (3) of the partial Vcm-switching paper give sigma^2 = 8 kT gamma / gm / (2 Ta). With Ta = C dV / Id from the Itail/(2C) discharge of the Di nodes, gm Ta = (gm/Id) C dV. At tt, 0.9 V the extracted cell of the sign-off run below has gm = 0.79 mS, Id = 61 uA (gm/Id = 12.8), dV = VDD less the trip point = 0.79 V and an effective Di capacitance gm Ta / gain = 11.8 fF, which gives Ta = C dV / Id = 151 ps against the 115 ps measured, and sigma = 0.43 mV with gamma = 1. The thermal bound alone would allow a smaller C, but flicker noise of the short-channel pair, the reset noise of the Di nodes and the fall of the gain at low common mode and high temperature all add to it.
+- The decision time is worst at ss, -40 C and the bottom of the range, where the input pair runs in weak inversion. At 0.6525 V its drain current is a few uA, so Ta grows to several ns. The pair's width sets that current, and the wiring and pulldown gates set most of the Di capacitance, so a wider pair is faster until its own drain capacitance takes over.
+- A weaker pulldown (0.70 um) releases the latch outputs at a higher Di voltage, which shortens Ta at every common mode. That buys decision time at ss, -40 C with the noise margin that the hot corners still have, and lowers the gain there to about 5.
+
+The candidates below were run on Magic extractions with benches/noise.sp and the kit's combined library at each process corner, outside signoff, during sizing. Worst values are over the corners run (all nine for the chosen design, seven for the others).
+
+| Input pair (W x fingers, um) | Pulldown W (um) | Latch and SR devices | Worst sigma (mV) | Worst decision (ns) |
+|---|---|---|---|---|
+| 1.25 x 4 | 1.00 | 0.42, latch tail 1 x 1 | 0.648 (ss_125_1v62) | 5.90 (ss_n40_1v98) |
+| 1.50 x 4 | 1.00 | 0.84, latch tail 1 x 2 | 0.665 (ss_125_1v62) | 4.15 (ss_n40_1v98) |
+| 1.25 x 4 | 0.84 | 0.84, latch tail 1 x 2 | 0.754 (ss_125_1v62) | 4.61 (ss_n40_1v98) |
+| 1.25 x 4 | 0.70 | 0.84, latch tail 1 x 2 | 0.821 (ss_125_1v62) | 4.18 (ss_n40_1v98) |
+
+The last row is the design. It sits near the 1.0 mV noise limit, with the worst corner at 0.82 mV, and meets the 5 ns decision limit with 0.8 ns to spare.
+
+## Layout
+
+layout/comparator.tcl draws every finger with the kit's device generators and routes with plain paint. The input pair is laid out in common centroid in two columns with dummies at every end. The pulldowns sit directly above the pair's drains, and the precharge devices sit beside them in their own n-well rings, so dip and din stay short. The latch, the output inverters and the SR latch follow upward, and the two halves mirror each other net for net. A substrate ring surrounds every NMOS region and an n-tap ring every PMOS region. All ports are labelled on metal in the top cell, and dip, din, outp and outn carry plain labels so that the bench can probe them.
+
+The extracted wiring capacitance is about 1.8 fF on each Di node, 3.5 fF on each latch output and 2.4 fF on Q and QB, with the two halves within 0.5 %. The cell measures 174.7 um2 in the sign-off run below.
+
 ## Noise bench
 
 benches/noise.sp holds the comparator at six input common modes (0.6525, 0.725, 0.8, 0.86, 0.9 and 0.925 V, both ends of the range included) and makes four runs at each.
@@ -53,3 +78,27 @@ The post script (segment_sizer/analysis/noise.py) integrates the input-referred 
 | sigma_hand_mv | equations (2) and (3) of the partial Vcm-switching paper at 0.9 V, with gamma = 1 and gm and Ta from the same run |
 
 The latch's own noise is not in sigma_mv. The partial Vcm-switching paper (Section III-B) finds that it becomes noticeable at high common mode, where the preamplifier gain falls. This is listed as miss:noise_second_stage on signoff/pending until a transient-noise comparison is run.
+
+## Results
+
+All figures below come from the whole `signoff run signoff/sar7.toml` of the design above on Magic's extraction (build/signoff/sar7, verdict FAIL only on pending rows of blocks not built yet and on the pending list's own /schematic rows, which were then removed). Half an LSB is 11.95 mV.
+
+| Corner | sigma_mv | Worst at (V) | Least gain | Least Ta (ps) | decision_ns | sigma_09_mv | sigma_hand_mv |
+|---|---|---|---|---|---|---|---|
+| tt | 0.576 | 0.86 | 7.7 | 110 | 0.93 | 0.566 | 0.428 |
+| ss_n40_1v62 | 0.503 | 0.9 | 8.5 | 154 | 3.88 | 0.495 | 0.365 |
+| ss_125_1v62 | 0.821 | 0.6525 | 4.9 | 152 | 0.94 | 0.696 | 0.533 |
+| ss_n40_1v98 | 0.500 | 0.925 | 9.6 | 136 | 4.18 | 0.489 | 0.351 |
+| ss_125_1v98 | 0.780 | 0.6525 | 5.6 | 128 | 0.88 | 0.696 | 0.535 |
+| ff_n40_1v62 | 0.497 | 0.86 | 8.5 | 97 | 0.95 | 0.489 | 0.352 |
+| ff_125_1v62 | 0.787 | 0.6525 | 4.6 | 101 | 0.57 | 0.677 | 0.539 |
+| ff_n40_1v98 | 0.501 | 0.925 | 9.3 | 83 | 0.94 | 0.491 | 0.344 |
+| ff_125_1v98 | 0.740 | 0.6525 | 5.5 | 88 | 0.51 | 0.668 | 0.533 |
+
+In the 40-sample Monte Carlo at tt, sigma_mv ranges from 0.571 to 0.616 mV, and the longest decision time is 1.06 ns. The static offset at 0.9 V has a standard deviation of 10.6 mV (from -22.3 to 26.7 mV). The stretch row on the dynamic offset (at most 1 mV over the range) is missed: the median sample moves by 0.65 mV, but 12 of 40 samples move by more than 1 mV and the worst by 5.57 mV. The offset is read at the mid-integration point of each common mode, and that point itself moves by about 0.3 V over the range.
+
+At tt and 0.9 V the integrated spectrum splits into 0.533 mV of white noise (the density at 1 GHz over 2 Ta), 0.19 mV of flicker noise and, separately, 0.11 mV of reset noise. The white part is 1.25 times the hand value with gamma = 1, so the devices behave as if gamma were about 1.55. tests/test_noise.py holds the bench's thermal figure at 0.9 V to between 0.75 and 1.6 times the hand value on the recorded tt run in tests/fixtures/noise_tt, which exposes a factor of 2 in either direction.
+
+## Fault
+
+tests/faults/quarter_input_pair.patch cuts the input pair from four fingers to one. In the same sign-off run it raised sigma_mv to 1.201 mV at ss_125_1v62 (1.192 at ff_125_1v62, 1.199 at ss_125_1v98, 1.167 at ff_125_1v98), so the noise row failed at four corners and the fault was caught.
