@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of sar7 was reviewed twice before the blocks were built. Each finding below has a failing case, its severity, the fix taken into the plan, and the test or run that covers it. A finding whose block is not built yet has a row on signoff/pending.
+Two reviews of the sar7 plan found the cases below before the blocks were built. Each finding has a failing case, its severity, the fix taken into the plan, and the test or run that covers it. A finding whose block is not built yet has a row on signoff/pending.
 
 First review
 ------------
@@ -79,7 +79,7 @@ These cases were found by reading the plan. Each rule below belongs to the part 
      - The noise bench stopped at 0.9 V while the row asks for the worst sigma up to 0.925 V, where an NMOS input pair is noisiest.
      - medium
      - The sweep runs from 0.6525 to 0.925 V with both end points simulated, and sigma_mv and dyn_offset_mv are taken over all of it.
-     - Fixed: benches/noise.sp simulates 0.6525, 0.725, 0.8, 0.86, 0.9 and 0.925 V. The worst sigma of the tt run falls at 0.925 V.
+     - Fixed: benches/noise.sp simulates 0.6525, 0.725, 0.8, 0.86, 0.9 and 0.925 V, and the post script refuses a sweep that lacks either end (tests/test_noise.py). In the sign-off run of doc/comparator.md the worst sigma at ss_n40_1v98 and ff_n40_1v98 falls at 0.925 V, which the old sweep left out.
    * - 3
      - A reset in cycle 5 goes to the cycle-9 state, which registers DOUT and raises DONE on an aborted conversion.
      - medium

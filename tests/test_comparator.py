@@ -27,6 +27,7 @@ def test_limits_themselves_are_legal():
         ("narrow", "outside"),
         ("wide", "outside"),
         ("short_channel", "outside"),
+        ("long_channel", "outside"),
         ("off_grid", "grid"),
         ("missing_group", "missing groups latch_n"),
         ("short_line", "expected group"),

@@ -34,6 +34,7 @@ def test_generator_draws_the_table(tmp_path):
         ("narrow", "outside"),
         ("wide", "outside"),
         ("short_channel", "outside"),
+        ("long_channel", "outside"),
         ("off_grid", "grid"),
         ("missing_group", "missing groups latch_n"),
         ("short_line", "expected group"),

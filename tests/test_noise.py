@@ -67,8 +67,12 @@ def test_hotter_is_noisier():
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_worst_sigma_in_both_orders(order):
-    points = [point(cm=0.6525, offset=1e-3, gain=12.0, tdec=4e-9), point(cm=0.9, offset=-2e-3, gain=9.0, tdec=1e-9)][::order]
-    sigmas = [0.9e-3, 1.01e-3][::order]
+    points = [
+        point(cm=0.6525, offset=1e-3, gain=12.0, tdec=4e-9),
+        point(cm=0.9, offset=-2e-3, gain=9.0, tdec=1e-9),
+        point(cm=0.925, offset=0.0, gain=9.5, tdec=1e-9),
+    ][::order]
+    sigmas = [0.9e-3, 1.01e-3, 0.95e-3][::order]
     figures = noise.summarise(points, sigmas, sigmas)
     assert figures["sigma_mv"] == pytest.approx(1.01)
     assert figures["sigma_cm_v"] == 0.9
@@ -80,8 +84,16 @@ def test_worst_sigma_in_both_orders(order):
 
 def test_sweep_without_sampled_point_fails():
     points = [point(cm=0.6525), point(cm=0.925)]
-    with pytest.raises(noise.NoiseError, match="no point at 0.9"):
+    with pytest.raises(noise.NoiseError, match="no point at 0.9 V"):
         noise.summarise(points, [1e-3, 1e-3], [1e-3, 1e-3])
+
+
+@pytest.mark.parametrize("ends", [(0.6525, 0.9), (0.7, 0.925), (0.9, 0.92)])
+def test_sweep_short_of_either_end_fails(ends):
+    # second review case 2: a sweep that stops short of 0.925 V misses the noisiest point
+    points = [point(cm=ends[0]), point(cm=0.9), point(cm=ends[1])]
+    with pytest.raises(noise.NoiseError, match="end of the common-mode range"):
+        noise.summarise(points, [1e-3] * 3, [1e-3] * 3)
 
 
 def test_unpaired_sigmas_fail():
@@ -94,7 +106,7 @@ def test_unpaired_sigmas_fail():
 def test_missing_decision_counts_as_the_window():
     points = noise.parse_points((CASES / "log_no_decision.txt").read_text())
     assert points[0].tdec == noise.DECISION_WINDOW
-    figures = noise.summarise(points, [1e-3, 1e-3], [1e-3, 1e-3])
+    figures = noise.summarise(points, [1e-3] * 3, [1e-3] * 3)
     assert figures["decision_ns"] == pytest.approx(10.0)
 
 
@@ -118,6 +130,8 @@ def test_bad_run_logs_fail(case, message):
     "case, message",
     [
         ("short_span", "does not span"),
+        ("late_start", "does not span"),
+        ("early_stop", "does not span"),
         ("garbled", "not a number"),
         ("falling", "must rise"),
         ("one_column", "expected frequency"),
@@ -148,14 +162,14 @@ def test_analyse_end_to_end(tmp_path):
 
 
 def test_analyse_missing_spectrum_fails(tmp_path):
-    write_run(tmp_path, [point(cm=0.9)], 10e-9)
+    write_run(tmp_path, [point(cm=0.6525), point(cm=0.9), point(cm=0.925)], 10e-9)
     (tmp_path / "noise_0.9").unlink()
     with pytest.raises(noise.NoiseError, match="missing"):
         noise.analyse(tmp_path, 27.0)
 
 
 def test_main_prints_figures(tmp_path, monkeypatch, capsys):
-    write_run(tmp_path, [point(cm=0.9)], 10e-9)
+    write_run(tmp_path, [point(cm=0.6525), point(cm=0.9), point(cm=0.925)], 10e-9)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_TEMP", "27")
     assert noise.main() == 0

@@ -8,6 +8,7 @@ BOLTZMANN = 1.380649e-23
 F_LOW = 1e4  # Hz, takes in the flicker noise of records up to 100 us
 F_HIGH = 1e11
 SAMPLED_CM = 0.9
+CM_RANGE = (0.6525, 0.925)  # V, both ends must be simulated
 DECISION_WINDOW = 10e-9  # s, reported for a step that brought no decision within the window
 GAMMA_HAND = 1.0
 POINT_FIELDS = ("cm", "vdd", "ta", "vtrip", "gain", "offset", "gm", "id", "tdec")
@@ -138,6 +139,9 @@ def summarise(points, sigmas, spectral):
     """Figures over the common-mode sweep; sigmas and spectral are in V, one per point."""
     if not points or len(points) != len(sigmas) or len(points) != len(spectral):
         raise NoiseError("points and sigmas do not pair up")
+    for end in CM_RANGE:
+        if not any(abs(p.cm - end) <= 1e-6 for p in points):
+            raise NoiseError(f"the sweep has no point at {end} V, an end of the common-mode range")
     offsets = [p.offset for p in points]
     worst = max(range(len(points)), key=lambda k: sigmas[k])
     sampled = min(range(len(points)), key=lambda k: abs(points[k].cm - SAMPLED_CM))

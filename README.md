@@ -10,7 +10,7 @@ On a fresh machine, from the project's root:
 
 | Command | What it does |
 |---|---|
-| `make` | creates the Python environment (.venv) and builds every netlist, layout and view into build/ |
+| `make` | creates the Python environment (.venv), regenerates the netlists in cells/ from their size tables and builds every layout into build/ |
 | `make check` | runs pytest, then `signoff run signoff/sar7.toml` on what `make` built |
 
 `.ci/run` installs what it needs, runs `make check` and prints signoff/pending.
@@ -33,4 +33,4 @@ On a fresh machine, from the project's root:
 | doc/ | design notes, the review table and run records |
 | tests/ | pytest; tests/cases for our own inputs, tests/fixtures for recorded tool output, tests/faults for planted faults |
 
-The comparator netlist is regenerated from its size table with `segment-sizer netlist comparator`.
+The comparator netlist is regenerated from its size table with `segment-sizer netlist comparator`. Design notes are in doc/: the comparator (comparator.md), the review findings and how each is covered (design_review.rst), and the measured run times (runs.md).

@@ -1,0 +1,21 @@
+# Run records
+
+These are the measured costs of the benches and of CI on this machine (8 cores). Each figure names the run that made it.
+
+## Noise bench
+
+One run covers six common modes, each with two DC sweeps, one to five transients of 42.5 ns and one .noise analysis.
+
+| Run | CPU time | Budget |
+|---|---|---|
+| benches/noise.sp at tt on the extracted comparator, run alone from its sign-off folder with one thread | 9.2 s (0.15 CPU-minutes) | 0.3 CPU-minutes |
+
+In the sign-off runs below the spec check makes 49 noise runs (nine corners and 40 Monte Carlo samples at tt), eight at a time, in 212 s of wall time.
+
+## CI
+
+| Run | Wall time | CPU time (user) | Verdict |
+|---|---|---|---|
+| .ci/run of commit 6641902 on a clean clone, empty HOME | 5 min 19 s | 30.4 min | SIGNOFF OPEN, pytest 62 passed |
+
+Within that run the virtual environment and the layout build took under a minute, pytest 9.3 s, DRC 8 s, LVS and extraction 1 s each, the spec check 212 s and the quarter-width fault 48 s. The 60-minute limit leaves room for the benches still to come.
