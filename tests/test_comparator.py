@@ -1,11 +1,11 @@
 from pathlib import Path
 
 import pytest
+from size_cases import BAD_TABLES, CASES
 
 from segment_sizer import comparator, kit
 from segment_sizer.cli import main
 
-CASES = Path(__file__).parent / "cases" / "sizes"
 ROOT = Path(__file__).parent.parent
 
 
@@ -21,33 +21,10 @@ def test_limits_themselves_are_legal():
     assert comparator.read_sizes(CASES / "valid.sizes")["precharge"].w == kit.MIN_WIDTH
 
 
-@pytest.mark.parametrize(
-    "case, message",
-    [
-        ("narrow", "outside"),
-        ("wide", "outside"),
-        ("short_channel", "outside"),
-        ("long_channel", "outside"),
-        ("off_grid", "grid"),
-        ("missing_group", "missing groups latch_n"),
-        ("short_line", "expected group"),
-        ("garbled_number", "not a number"),
-        ("wrong_device", "must be an nfet"),
-        ("zero_fingers", "finger count"),
-        ("fraction_fingers", "finger count"),
-        ("twice", "given twice"),
-        ("unknown_group", "unknown group"),
-        ("fingered_pulldown", "places it as one"),
-    ],
-)
+@pytest.mark.parametrize("case, message", BAD_TABLES)
 def test_bad_tables_fail(case, message):
     with pytest.raises(comparator.SizeError, match=message):
         comparator.read_sizes(CASES / f"{case}.sizes")
-
-
-def test_missing_table_fails():
-    with pytest.raises(comparator.SizeError, match="missing"):
-        comparator.read_sizes(CASES / "absent.sizes")
 
 
 def test_netlist_carries_sizes_and_multiplier():

@@ -3,9 +3,9 @@ import subprocess
 from pathlib import Path
 
 import pytest
+from size_cases import BAD_TABLES, CASES
 
 ROOT = Path(__file__).parent.parent
-CASES = Path(__file__).parent / "cases" / "sizes"
 
 
 def build(sizes, folder):
@@ -28,24 +28,7 @@ def test_generator_draws_the_table(tmp_path):
     assert gds.stat().st_size > 0
 
 
-@pytest.mark.parametrize(
-    "case, message",
-    [
-        ("narrow", "outside"),
-        ("wide", "outside"),
-        ("short_channel", "outside"),
-        ("long_channel", "outside"),
-        ("off_grid", "grid"),
-        ("missing_group", "missing groups latch_n"),
-        ("short_line", "expected group"),
-        ("garbled_number", "not a number"),
-        ("wrong_device", "must be an nfet"),
-        ("fraction_fingers", "finger count"),
-        ("twice", "given twice"),
-        ("fingered_pulldown", "places it as one"),
-        ("absent", "missing"),
-    ],
-)
+@pytest.mark.parametrize("case, message", BAD_TABLES)
 def test_generator_refuses_bad_tables(tmp_path, case, message):
     result, gds = build(CASES / f"{case}.sizes", tmp_path)
     assert result.returncode != 0
