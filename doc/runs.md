@@ -17,5 +17,6 @@ In the sign-off runs below the spec check makes 49 noise runs (nine corners and 
 | Run | Wall time | CPU time (user) | Verdict |
 |---|---|---|---|
 | .ci/run of commit 6641902 on a clean clone, empty HOME | 5 min 19 s | 30.4 min | SIGNOFF OPEN, pytest 62 passed |
+| .ci/run of commit 4e18356 on a clean clone, empty HOME | 5 min 4 s | 28.9 min | SIGNOFF OPEN, pytest 71 passed |
 
-Within that run the virtual environment and the layout build took under a minute, pytest 9.3 s, DRC 8 s, LVS and extraction 1 s each, the spec check 212 s and the quarter-width fault 48 s. The 60-minute limit leaves room for the benches still to come.
+Within the first run the virtual environment and the layout build took under a minute, pytest 9.3 s, DRC 8 s, LVS and extraction 1 s each, the spec check 212 s and the quarter-width fault 48 s. The 60-minute limit leaves room for the benches still to come.
