@@ -81,7 +81,7 @@ The latch's own noise is not in sigma_mv. The partial Vcm-switching paper (Secti
 
 ## Results
 
-All figures below come from the whole `signoff run signoff/sar7.toml` of the design above on Magic's extraction (build/signoff/sar7, verdict FAIL only on pending rows of blocks not built yet and on the pending list's own /schematic rows, which were then removed). Half an LSB is 11.95 mV.
+All figures below come from the whole `signoff run signoff/sar7.toml` of this design on Magic's extraction, made in the working tree that became commit 6641902 (per-corner values from build/signoff/sar7/spec/noise). The CI runs of commits 6641902 and 4e18356 in doc/runs.md report the same worst figures (noise 0.8207 mV, noise_mc 0.6159 mV, decision 4.179 ns, fault 1.2011 mV). Half an LSB is 11.95 mV.
 
 | Corner | sigma_mv | Worst at (V) | Least gain | Least Ta (ps) | decision_ns | sigma_09_mv | sigma_hand_mv |
 |---|---|---|---|---|---|---|---|
