@@ -21,11 +21,13 @@ The sizes are kept in cells/comparator.sizes, from which `segment-sizer netlist 
 | tail | M3 | nfet_01v8 | 1.00 | 0.15 | 1 |
 | precharge | M4, M5 | pfet_01v8 | 0.42 | 0.15 | 1 |
 | clock_n, clock_p | M6, M7 | nfet_01v8, pfet_01v8 | 0.42, 0.84 | 0.15 | 1 |
-| latch_tail | M8 | pfet_01v8 | 1.00 | 0.15 | 1 |
-| latch_p, latch_n | M9 to M12 | pfet_01v8, nfet_01v8 | 0.42 | 0.15 | 1 |
-| pulldown | M13, M14 | nfet_01v8 | 1.00 | 0.15 | 1 |
-| buffer_n, buffer_p | M15 to M18 | nfet_01v8, pfet_01v8 | 0.42 | 0.15 | 1 |
-| sr_n, sr_p | M19 to M26 | nfet_01v8, pfet_01v8 | 0.42 | 0.15 | 1 |
+| latch_tail | M8 | pfet_01v8 | 1.00 | 0.15 | 2 |
+| latch_p, latch_n | M9 to M12 | pfet_01v8, nfet_01v8 | 0.84 | 0.15 | 1 |
+| pulldown | M13, M14 | nfet_01v8 | 0.70 | 0.15 | 1 |
+| buffer_n, buffer_p | M15 to M18 | nfet_01v8, pfet_01v8 | 0.84 | 0.15 | 1 |
+| sr_n, sr_p | M19 to M26 | nfet_01v8, pfet_01v8 | 0.84 | 0.15 | 1 |
+
+The layout places every group but input, tail and latch_tail as a single finger, and both the netlister and the layout generator refuse a table that asks for more.
 
 ## Sizing
 
@@ -35,7 +37,7 @@ The comparator is sized by hand from first-order numbers and then stepped with t
 - The decision time is worst at ss, -40 C and the bottom of the range, where the input pair runs in weak inversion. At 0.6525 V its drain current is a few uA, so Ta grows to several ns. The pair's width sets that current, and the wiring and pulldown gates set most of the Di capacitance, so a wider pair is faster until its own drain capacitance takes over.
 - A weaker pulldown (0.70 um) releases the latch outputs at a higher Di voltage, which shortens Ta at every common mode. That buys decision time at ss, -40 C with the noise margin that the hot corners still have, and lowers the gain there to about 5.
 
-The candidates below were run on Magic extractions with benches/noise.sp and the kit's combined library at each process corner, outside signoff, during sizing. Worst values are over the corners run (all nine for the chosen design, seven for the others).
+The candidates below were run on Magic extractions with benches/noise.sp and the kit's combined library at each process corner, outside signoff, during sizing. Worst values are over the corners run: all nine for the chosen design, seven for the first two rows and four (tt, ss_n40_1v98, ss_125_1v62, ff_125_1v62) for the third.
 
 | Input pair (W x fingers, um) | Pulldown W (um) | Latch and SR devices | Worst sigma (mV) | Worst decision (ns) |
 |---|---|---|---|---|
@@ -50,7 +52,7 @@ The last row is the design. It sits near the 1.0 mV noise limit, with the worst 
 
 layout/comparator.tcl draws every finger with the kit's device generators and routes with plain paint. The input pair is laid out in common centroid in two columns with dummies at every end. The pulldowns sit directly above the pair's drains, and the precharge devices sit beside them in their own n-well rings, so dip and din stay short. The latch, the output inverters and the SR latch follow upward, and the two halves mirror each other net for net. A substrate ring surrounds every NMOS region and an n-tap ring every PMOS region. All ports are labelled on metal in the top cell, and dip, din, outp and outn carry plain labels so that the bench can probe them.
 
-The extracted wiring capacitance is about 1.8 fF on each Di node, 3.5 fF on each latch output and 2.4 fF on Q and QB, with the two halves within 0.5 %. The cell measures 174.7 um2 in the sign-off run below.
+In the sign-off run below the extracted wiring capacitance is 1.82 fF on each Di node, 3.66 fF on each latch output and 2.57 fF on Q and QB, with the two halves within 0.3 %, and 1.94 fF on the tail. sn and rn differ (2.43 and 2.79 fF) because the clock inverter sits on one side. The cell measures 174.7 um2 in the sign-off run below.
 
 ## Noise bench
 
