@@ -196,3 +196,12 @@ def test_bench_against_hand_calculation_at_tt():
     _, thermal = noise.point_sigma(sampled, spectrum, 27.0)
     ratio = thermal / noise.hand_sigma(sampled, 27.0)
     assert 0.75 < ratio < 1.6
+
+
+def test_gain_against_hand_calculation_at_tt():
+    # gm Ta / C with Ta = C dV / Id is (gm/Id) dV; gm and Id come from the DC sweep and
+    # the gain from the Di split in the transient, so a factor of 2 or a lost sign shows
+    points = noise.parse_points((FIXTURES / "run_log.txt").read_text())
+    sampled = next(p for p in points if p.cm == noise.SAMPLED_CM)
+    hand = sampled.gm / sampled.id * (sampled.vdd - sampled.vtrip)
+    assert 0.6 < sampled.gain / hand < 1.4

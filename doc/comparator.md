@@ -99,7 +99,7 @@ All figures below come from the whole `signoff run signoff/sar7.toml` of this de
 
 In the 40-sample Monte Carlo at tt, sigma_mv ranges from 0.571 to 0.616 mV, and the longest decision time is 1.06 ns. The static offset at 0.9 V has a standard deviation of 10.6 mV (from -22.3 to 26.7 mV). The stretch row on the dynamic offset (at most 1 mV over the range) is missed: the median sample moves by 0.65 mV, but 12 of 40 samples move by more than 1 mV and the worst by 5.57 mV. The offset is read at the mid-integration point of each common mode, and that point itself moves by about 0.3 V over the range.
 
-At tt and 0.9 V the integrated spectrum splits into 0.533 mV of white noise (the density at 1 GHz over 2 Ta), 0.19 mV of flicker noise and, separately, 0.11 mV of reset noise. The white part is 1.25 times the hand value with gamma = 1, so the devices behave as if gamma were about 1.55. tests/test_noise.py holds the bench's thermal figure at 0.9 V to between 0.75 and 1.6 times the hand value on the recorded tt run in tests/fixtures/noise_tt, which exposes a factor of 2 in either direction.
+At tt and 0.9 V the integrated spectrum splits into 0.533 mV of white noise (the density at 1 GHz over 2 Ta), 0.19 mV of flicker noise and, separately, 0.11 mV of reset noise. The white part is 1.25 times the hand value with gamma = 1, so the devices behave as if gamma were about 1.55. tests/test_noise.py holds the bench's thermal figure at 0.9 V to between 0.75 and 1.6 times the hand value on the recorded tt run in tests/fixtures/noise_tt, which exposes a factor of 2 in either direction. The gain is held the same way to its hand value (gm/Id) dV: at tt and 0.9 V the bench gives 7.66 against 10.1, a ratio of 0.76, and the test allows 0.6 to 1.4. The decision time has no hand calculation or second simulation beside it yet.
 
 ## Fault
 
