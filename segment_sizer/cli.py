@@ -2,10 +2,18 @@ import argparse
 import sys
 
 from . import comparator
+from .dac import compiler, plan
 
 
 def _netlist(arguments):
     comparator.write_netlist(arguments.sizes, arguments.out)
+
+
+def _dac(arguments):
+    command = f"segment-sizer dac --bits {arguments.bits} --kit {arguments.kit}"
+    chosen = compiler.compile_array(arguments.bits, arguments.kit, arguments.out_dir, command)
+    print(f"cdac{chosen.bits}: {chosen.msb_bits} + {chosen.lsb_bits} bits, unit {chosen.unit:g} um, "
+          f"bridge {chosen.bridge_capacitance / chosen.unit_capacitance:.3f} units, gain {chosen.gain:.4f}")
 
 
 def main(argv=None):
@@ -18,10 +26,16 @@ def main(argv=None):
     netlist.add_argument("--out", default="cells/comparator.spice")
     netlist.set_defaults(run=_netlist)
 
+    dac = commands.add_parser("dac", help="compile a capacitor DAC: netlist, GDS and LEF")
+    dac.add_argument("--bits", type=int, required=True)
+    dac.add_argument("--kit", default="sky130")
+    dac.add_argument("--out-dir", default="build/dac")
+    dac.set_defaults(run=_dac)
+
     arguments = parser.parse_args(argv)
     try:
         arguments.run(arguments)
-    except comparator.SizeError as error:
+    except (comparator.SizeError, plan.PlanError) as error:
         print(f"segment-sizer: {error}", file=sys.stderr)
         return 1
     return 0
