@@ -64,7 +64,8 @@ signoff: all
 # CHARACTERISATION
 # Long runs outside CI, on the netlist that signoff extracts; their figures go into doc/.
 characterise: all
-	signoff extract signoff/sar7.toml comparator
+	signoff extract signoff/sar7.toml comparator $(DAC_CELLS)
+	$(VENV_PYTHON) -m segment_sizer.dac.proof $(DAC_CELLS:cdac%=--bits %) --folder build/characterise/dac_proof --pending signoff/pending
 	$(VENV_PYTHON) -m segment_sizer.analysis.decision --corner tt --folder build/characterise/decision_tt
 
 clean:

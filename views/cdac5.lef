@@ -5,7 +5,7 @@ MACRO cdac5
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN cdac5 0 0 ;
-  SIZE 45.000 BY 30.850 ;
+  SIZE 40.390 BY 35.810 ;
   PIN B0
     DIRECTION INPUT ;
     USE SIGNAL ;
@@ -43,7 +43,7 @@ MACRO cdac5
     USE GROUND ;
     PORT
       LAYER met4 ;
-        RECT 18.415 30.450 20.120 30.850 ;
+        RECT 13.805 35.410 15.510 35.810 ;
     END
   END SHIELD
   PIN TOP
@@ -51,22 +51,22 @@ MACRO cdac5
     USE SIGNAL ;
     PORT
       LAYER met4 ;
-        RECT 17.615 30.450 18.015 30.850 ;
+        RECT 13.005 35.410 13.405 35.810 ;
     END
   END TOP
   OBS
     LAYER met1 ;
-      RECT 0.000 2.960 44.850 3.300 ;
-      RECT 0.000 2.260 44.850 2.600 ;
-      RECT 0.000 1.560 44.850 1.900 ;
-      RECT 0.000 0.860 44.850 1.200 ;
+      RECT 0.000 2.960 40.240 3.300 ;
+      RECT 0.000 2.260 40.240 2.600 ;
+      RECT 0.000 1.560 40.240 1.900 ;
+      RECT 0.000 0.860 40.240 1.200 ;
     LAYER met2 ;
-      RECT 6.140 0.865 6.440 14.605 ;
-      RECT 10.500 2.265 10.800 14.605 ;
-      RECT 11.000 1.565 11.300 19.565 ;
-      RECT 15.360 0.865 15.660 14.605 ;
-      RECT 38.160 2.965 38.460 14.605 ;
-      RECT 38.660 4.315 38.960 9.645 ;
+      RECT 5.890 2.265 6.190 14.605 ;
+      RECT 6.390 0.865 6.690 19.565 ;
+      RECT 10.500 1.565 10.800 19.565 ;
+      RECT 11.000 0.865 11.300 24.525 ;
+      RECT 33.550 2.965 33.850 14.605 ;
+      RECT 34.050 4.315 34.350 9.645 ;
       RECT 3.835 0.400 4.135 3.295 ;
       RECT 8.445 0.400 8.745 2.595 ;
       RECT 13.055 0.400 13.355 1.895 ;
@@ -81,7 +81,6 @@ MACRO cdac5
       RECT 27.660 4.300 31.020 8.010 ;
       RECT 32.270 4.300 35.630 8.010 ;
       RECT 36.880 4.300 40.240 8.010 ;
-      RECT 41.490 4.300 44.850 8.010 ;
       RECT 0.000 9.260 3.360 12.970 ;
       RECT 4.610 9.260 7.970 12.970 ;
       RECT 9.220 9.260 12.580 12.970 ;
@@ -91,7 +90,6 @@ MACRO cdac5
       RECT 27.660 9.260 31.020 12.970 ;
       RECT 32.270 9.260 35.630 12.970 ;
       RECT 36.880 9.260 40.240 12.970 ;
-      RECT 41.490 9.260 44.850 12.970 ;
       RECT 0.000 14.220 3.360 17.930 ;
       RECT 4.610 14.220 7.970 17.930 ;
       RECT 9.220 14.220 12.580 17.930 ;
@@ -101,7 +99,6 @@ MACRO cdac5
       RECT 27.660 14.220 31.020 17.930 ;
       RECT 32.270 14.220 35.630 17.930 ;
       RECT 36.880 14.220 40.240 17.930 ;
-      RECT 41.490 14.220 44.850 17.930 ;
       RECT 0.000 19.180 3.360 22.890 ;
       RECT 4.610 19.180 7.970 22.890 ;
       RECT 9.220 19.180 12.580 22.890 ;
@@ -111,7 +108,6 @@ MACRO cdac5
       RECT 27.660 19.180 31.020 22.890 ;
       RECT 32.270 19.180 35.630 22.890 ;
       RECT 36.880 19.180 40.240 22.890 ;
-      RECT 41.490 19.180 44.850 22.890 ;
       RECT 0.000 24.140 3.360 27.850 ;
       RECT 4.610 24.140 7.970 27.850 ;
       RECT 9.220 24.140 12.580 27.850 ;
@@ -121,8 +117,16 @@ MACRO cdac5
       RECT 27.660 24.140 31.020 27.850 ;
       RECT 32.270 24.140 35.630 27.850 ;
       RECT 36.880 24.140 40.240 27.850 ;
-      RECT 41.490 24.140 44.850 27.850 ;
-      RECT 16.815 29.060 18.815 30.650 ;
+      RECT 0.000 29.100 3.360 32.810 ;
+      RECT 4.610 29.100 7.970 32.810 ;
+      RECT 9.220 29.100 12.580 32.810 ;
+      RECT 13.830 29.100 17.190 32.810 ;
+      RECT 18.440 29.100 21.800 32.810 ;
+      RECT 23.050 29.100 26.410 32.810 ;
+      RECT 27.660 29.100 31.020 32.810 ;
+      RECT 32.270 29.100 35.630 32.810 ;
+      RECT 36.880 29.100 40.240 32.810 ;
+      RECT 12.205 34.020 14.205 35.610 ;
     LAYER met4 ;
       RECT 1.280 5.930 2.080 6.730 ;
       RECT 1.230 4.335 2.130 4.665 ;
@@ -151,17 +155,16 @@ MACRO cdac5
       RECT 38.160 5.930 38.960 6.730 ;
       RECT 38.110 4.335 39.010 4.665 ;
       RECT 38.360 4.500 38.760 6.330 ;
-      RECT 42.770 5.930 43.570 6.730 ;
-      RECT 42.720 4.335 43.620 4.665 ;
-      RECT 42.970 4.500 43.370 6.330 ;
       RECT 1.280 10.890 2.080 11.690 ;
       RECT 1.230 9.295 2.130 9.625 ;
       RECT 1.480 9.460 1.880 11.290 ;
       RECT 5.890 10.890 6.690 11.690 ;
       RECT 10.500 10.890 11.300 11.690 ;
       RECT 15.110 10.890 15.910 11.690 ;
+      RECT 15.060 9.295 15.960 9.625 ;
       RECT 19.720 10.890 20.520 11.690 ;
       RECT 19.670 9.295 20.570 9.625 ;
+      RECT 19.920 9.460 20.320 11.290 ;
       RECT 24.330 10.890 25.130 11.690 ;
       RECT 24.280 9.295 25.180 9.625 ;
       RECT 24.530 9.460 24.930 11.290 ;
@@ -169,20 +172,19 @@ MACRO cdac5
       RECT 28.890 9.295 29.790 9.625 ;
       RECT 29.140 9.460 29.540 11.290 ;
       RECT 33.550 10.890 34.350 11.690 ;
-      RECT 33.500 9.295 34.400 9.625 ;
-      RECT 33.750 9.460 34.150 11.290 ;
       RECT 38.160 10.890 38.960 11.690 ;
-      RECT 42.770 10.890 43.570 11.690 ;
-      RECT 42.720 9.295 43.620 9.625 ;
-      RECT 42.970 9.460 43.370 11.290 ;
+      RECT 38.110 9.295 39.010 9.625 ;
+      RECT 38.360 9.460 38.760 11.290 ;
       RECT 1.280 15.850 2.080 16.650 ;
       RECT 1.230 14.255 2.130 14.585 ;
       RECT 1.480 14.420 1.880 16.250 ;
       RECT 5.890 15.850 6.690 16.650 ;
       RECT 10.500 15.850 11.300 16.650 ;
       RECT 15.110 15.850 15.910 16.650 ;
+      RECT 15.060 14.255 15.960 14.585 ;
       RECT 19.720 15.850 20.520 16.650 ;
       RECT 19.670 14.255 20.570 14.585 ;
+      RECT 19.920 14.420 20.320 16.250 ;
       RECT 24.330 15.850 25.130 16.650 ;
       RECT 24.280 14.255 25.180 14.585 ;
       RECT 24.530 14.420 24.930 16.250 ;
@@ -190,22 +192,16 @@ MACRO cdac5
       RECT 28.890 14.255 29.790 14.585 ;
       RECT 29.140 14.420 29.540 16.250 ;
       RECT 33.550 15.850 34.350 16.650 ;
-      RECT 33.500 14.255 34.400 14.585 ;
-      RECT 33.750 14.420 34.150 16.250 ;
       RECT 38.160 15.850 38.960 16.650 ;
-      RECT 42.770 15.850 43.570 16.650 ;
-      RECT 42.720 14.255 43.620 14.585 ;
-      RECT 42.970 14.420 43.370 16.250 ;
+      RECT 38.110 14.255 39.010 14.585 ;
+      RECT 38.360 14.420 38.760 16.250 ;
       RECT 1.280 20.810 2.080 21.610 ;
       RECT 1.230 19.215 2.130 19.545 ;
       RECT 1.480 19.380 1.880 21.210 ;
       RECT 5.890 20.810 6.690 21.610 ;
-      RECT 5.840 19.215 6.740 19.545 ;
-      RECT 6.090 19.380 6.490 21.210 ;
       RECT 10.500 20.810 11.300 21.610 ;
       RECT 15.110 20.810 15.910 21.610 ;
       RECT 15.060 19.215 15.960 19.545 ;
-      RECT 15.310 19.380 15.710 21.210 ;
       RECT 19.720 20.810 20.520 21.610 ;
       RECT 19.670 19.215 20.570 19.545 ;
       RECT 24.330 20.810 25.130 21.610 ;
@@ -214,12 +210,10 @@ MACRO cdac5
       RECT 28.890 19.215 29.790 19.545 ;
       RECT 33.550 20.810 34.350 21.610 ;
       RECT 33.500 19.215 34.400 19.545 ;
+      RECT 33.750 19.380 34.150 21.210 ;
       RECT 38.160 20.810 38.960 21.610 ;
       RECT 38.110 19.215 39.010 19.545 ;
       RECT 38.360 19.380 38.760 21.210 ;
-      RECT 42.770 20.810 43.570 21.610 ;
-      RECT 42.720 19.215 43.620 19.545 ;
-      RECT 42.970 19.380 43.370 21.210 ;
       RECT 1.280 25.770 2.080 26.570 ;
       RECT 1.230 24.175 2.130 24.505 ;
       RECT 1.480 24.340 1.880 26.170 ;
@@ -227,8 +221,6 @@ MACRO cdac5
       RECT 5.840 24.175 6.740 24.505 ;
       RECT 6.090 24.340 6.490 26.170 ;
       RECT 10.500 25.770 11.300 26.570 ;
-      RECT 10.450 24.175 11.350 24.505 ;
-      RECT 10.700 24.340 11.100 26.170 ;
       RECT 15.110 25.770 15.910 26.570 ;
       RECT 15.060 24.175 15.960 24.505 ;
       RECT 15.310 24.340 15.710 26.170 ;
@@ -247,41 +239,68 @@ MACRO cdac5
       RECT 38.160 25.770 38.960 26.570 ;
       RECT 38.110 24.175 39.010 24.505 ;
       RECT 38.360 24.340 38.760 26.170 ;
-      RECT 42.770 25.770 43.570 26.570 ;
-      RECT 42.720 24.175 43.620 24.505 ;
-      RECT 42.970 24.340 43.370 26.170 ;
-      RECT 17.615 9.295 18.015 30.450 ;
-      RECT 36.055 11.090 36.455 21.410 ;
-      RECT 4.610 11.090 17.815 11.490 ;
-      RECT 36.255 11.090 40.240 11.490 ;
-      RECT 17.815 9.295 20.120 9.625 ;
-      RECT 20.120 11.090 36.255 11.490 ;
-      RECT 4.610 16.050 17.815 16.450 ;
-      RECT 36.255 16.050 40.240 16.450 ;
-      RECT 17.815 14.255 20.120 14.585 ;
-      RECT 20.120 16.050 36.255 16.450 ;
-      RECT 4.610 21.010 17.815 21.410 ;
-      RECT 36.255 21.010 40.240 21.410 ;
-      RECT 17.815 19.215 20.120 19.545 ;
+      RECT 1.280 30.730 2.080 31.530 ;
+      RECT 1.230 29.135 2.130 29.465 ;
+      RECT 1.480 29.300 1.880 31.130 ;
+      RECT 5.890 30.730 6.690 31.530 ;
+      RECT 5.840 29.135 6.740 29.465 ;
+      RECT 6.090 29.300 6.490 31.130 ;
+      RECT 10.500 30.730 11.300 31.530 ;
+      RECT 10.450 29.135 11.350 29.465 ;
+      RECT 10.700 29.300 11.100 31.130 ;
+      RECT 15.110 30.730 15.910 31.530 ;
+      RECT 15.060 29.135 15.960 29.465 ;
+      RECT 15.310 29.300 15.710 31.130 ;
+      RECT 19.720 30.730 20.520 31.530 ;
+      RECT 19.670 29.135 20.570 29.465 ;
+      RECT 19.920 29.300 20.320 31.130 ;
+      RECT 24.330 30.730 25.130 31.530 ;
+      RECT 24.280 29.135 25.180 29.465 ;
+      RECT 24.530 29.300 24.930 31.130 ;
+      RECT 28.940 30.730 29.740 31.530 ;
+      RECT 28.890 29.135 29.790 29.465 ;
+      RECT 29.140 29.300 29.540 31.130 ;
+      RECT 33.550 30.730 34.350 31.530 ;
+      RECT 33.500 29.135 34.400 29.465 ;
+      RECT 33.750 29.300 34.150 31.130 ;
+      RECT 38.160 30.730 38.960 31.530 ;
+      RECT 38.110 29.135 39.010 29.465 ;
+      RECT 38.360 29.300 38.760 31.130 ;
+      RECT 13.005 9.295 13.405 35.410 ;
+      RECT 31.445 11.090 31.845 26.370 ;
+      RECT 4.610 11.090 13.205 11.490 ;
+      RECT 31.645 11.090 35.630 11.490 ;
+      RECT 13.205 9.295 15.510 9.625 ;
+      RECT 15.510 11.090 31.645 11.490 ;
+      RECT 4.610 16.050 13.205 16.450 ;
+      RECT 31.645 16.050 35.630 16.450 ;
+      RECT 13.205 14.255 15.510 14.585 ;
+      RECT 15.510 16.050 31.645 16.450 ;
+      RECT 4.610 21.010 13.205 21.410 ;
+      RECT 31.645 21.010 35.630 21.410 ;
+      RECT 13.205 19.215 15.510 19.545 ;
+      RECT 15.510 21.010 18.015 21.410 ;
+      RECT 17.615 19.215 18.015 21.410 ;
+      RECT 17.615 19.215 20.120 19.545 ;
       RECT 20.120 21.010 22.625 21.410 ;
       RECT 22.225 19.215 22.625 21.410 ;
       RECT 22.225 19.215 24.730 19.545 ;
       RECT 24.730 21.010 27.235 21.410 ;
       RECT 26.835 19.215 27.235 21.410 ;
       RECT 26.835 19.215 29.340 19.545 ;
-      RECT 29.340 21.010 31.845 21.410 ;
-      RECT 31.445 19.215 31.845 21.410 ;
-      RECT 31.445 19.215 33.950 19.545 ;
-      RECT 33.950 21.010 36.255 21.410 ;
-      RECT 1.080 5.730 43.770 6.930 ;
-      RECT 1.080 6.330 2.280 26.170 ;
-      RECT 42.570 6.330 43.770 26.170 ;
-      RECT 1.080 25.570 17.015 26.770 ;
-      RECT 18.615 25.570 43.770 26.770 ;
-      RECT 15.510 25.970 17.215 30.850 ;
-      RECT 18.415 25.970 20.120 30.450 ;
+      RECT 29.340 21.010 31.645 21.410 ;
+      RECT 4.610 25.970 13.205 26.370 ;
+      RECT 31.645 25.970 35.630 26.370 ;
+      RECT 15.510 25.970 31.645 26.370 ;
+      RECT 1.080 5.730 39.160 6.930 ;
+      RECT 1.080 6.330 2.280 31.130 ;
+      RECT 37.960 6.330 39.160 31.130 ;
+      RECT 1.080 30.530 12.405 31.730 ;
+      RECT 14.005 30.530 39.160 31.730 ;
+      RECT 10.900 30.930 12.605 35.810 ;
+      RECT 13.805 30.930 15.510 35.410 ;
     LAYER met5 ;
-      RECT 0.000 4.300 18.615 30.850 ;
+      RECT 0.000 4.300 14.005 35.810 ;
   END
 END cdac5
 

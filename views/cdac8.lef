@@ -241,7 +241,6 @@ MACRO cdac8
       RECT 15.575 10.485 16.475 10.815 ;
       RECT 19.325 11.625 20.125 12.425 ;
       RECT 19.275 10.485 20.175 10.815 ;
-      RECT 19.525 10.650 19.925 12.025 ;
       RECT 23.025 11.625 23.825 12.425 ;
       RECT 22.975 10.485 23.875 10.815 ;
       RECT 23.225 10.650 23.625 12.025 ;
@@ -268,10 +267,13 @@ MACRO cdac8
       RECT 19.275 14.535 20.175 14.865 ;
       RECT 23.025 15.675 23.825 16.475 ;
       RECT 22.975 14.535 23.875 14.865 ;
+      RECT 23.225 14.700 23.625 16.075 ;
       RECT 26.725 15.675 27.525 16.475 ;
       RECT 26.675 14.535 27.575 14.865 ;
+      RECT 26.925 14.700 27.325 16.075 ;
       RECT 30.425 15.675 31.225 16.475 ;
       RECT 30.375 14.535 31.275 14.865 ;
+      RECT 30.625 14.700 31.025 16.075 ;
       RECT 34.125 15.675 34.925 16.475 ;
       RECT 37.825 15.675 38.625 16.475 ;
       RECT 41.525 15.675 42.325 16.475 ;
@@ -285,19 +287,14 @@ MACRO cdac8
       RECT 11.925 19.725 12.725 20.525 ;
       RECT 15.625 19.725 16.425 20.525 ;
       RECT 15.575 18.585 16.475 18.915 ;
-      RECT 15.825 18.750 16.225 20.125 ;
       RECT 19.325 19.725 20.125 20.525 ;
       RECT 19.275 18.585 20.175 18.915 ;
-      RECT 19.525 18.750 19.925 20.125 ;
       RECT 23.025 19.725 23.825 20.525 ;
       RECT 22.975 18.585 23.875 18.915 ;
-      RECT 23.225 18.750 23.625 20.125 ;
       RECT 26.725 19.725 27.525 20.525 ;
       RECT 26.675 18.585 27.575 18.915 ;
-      RECT 26.925 18.750 27.325 20.125 ;
       RECT 30.425 19.725 31.225 20.525 ;
       RECT 30.375 18.585 31.275 18.915 ;
-      RECT 30.625 18.750 31.025 20.125 ;
       RECT 34.125 19.725 34.925 20.525 ;
       RECT 37.825 19.725 38.625 20.525 ;
       RECT 41.525 19.725 42.325 20.525 ;
@@ -400,26 +397,33 @@ MACRO cdac8
       RECT 3.700 11.825 14.175 12.225 ;
       RECT 32.675 11.825 39.450 12.225 ;
       RECT 14.175 10.485 16.025 10.815 ;
-      RECT 16.025 11.825 32.675 12.225 ;
+      RECT 16.025 11.825 18.075 12.225 ;
+      RECT 17.675 10.485 18.075 12.225 ;
+      RECT 17.675 10.485 19.725 10.815 ;
+      RECT 19.725 11.825 32.675 12.225 ;
       RECT 3.700 15.875 14.175 16.275 ;
       RECT 32.675 15.875 39.450 16.275 ;
       RECT 14.175 14.535 16.025 14.865 ;
       RECT 16.025 15.875 18.075 16.275 ;
       RECT 17.675 14.535 18.075 16.275 ;
       RECT 17.675 14.535 19.725 14.865 ;
-      RECT 19.725 15.875 21.775 16.275 ;
-      RECT 21.375 14.535 21.775 16.275 ;
-      RECT 21.375 14.535 23.425 14.865 ;
-      RECT 23.425 15.875 25.475 16.275 ;
-      RECT 25.075 14.535 25.475 16.275 ;
-      RECT 25.075 14.535 27.125 14.865 ;
-      RECT 27.125 15.875 29.175 16.275 ;
-      RECT 28.775 14.535 29.175 16.275 ;
-      RECT 28.775 14.535 30.825 14.865 ;
-      RECT 30.825 15.875 32.675 16.275 ;
+      RECT 19.725 15.875 32.675 16.275 ;
       RECT 3.700 19.925 14.175 20.325 ;
       RECT 32.675 19.925 39.450 20.325 ;
-      RECT 16.025 19.925 32.675 20.325 ;
+      RECT 14.175 18.585 16.025 18.915 ;
+      RECT 16.025 19.925 18.075 20.325 ;
+      RECT 17.675 18.585 18.075 20.325 ;
+      RECT 17.675 18.585 19.725 18.915 ;
+      RECT 19.725 19.925 21.775 20.325 ;
+      RECT 21.375 18.585 21.775 20.325 ;
+      RECT 21.375 18.585 23.425 18.915 ;
+      RECT 23.425 19.925 25.475 20.325 ;
+      RECT 25.075 18.585 25.475 20.325 ;
+      RECT 25.075 18.585 27.125 18.915 ;
+      RECT 27.125 19.925 29.175 20.325 ;
+      RECT 28.775 18.585 29.175 20.325 ;
+      RECT 28.775 18.585 30.825 18.915 ;
+      RECT 30.825 19.925 32.675 20.325 ;
       RECT 3.700 23.975 14.175 24.375 ;
       RECT 32.675 23.975 39.450 24.375 ;
       RECT 16.025 23.975 32.675 24.375 ;

@@ -9,7 +9,8 @@ GROUND = "0"  # substrate
 DELTA = 0.01  # rim width for edge lengths (um)
 FACING = 2.0  # same-layer edges further apart than this neither couple nor shield (um)
 SHIELDED_FRINGE = 0.2  # share of a plate edge's fringe left when another plate faces it
-PLATE_FRINGE = 0.7  # share of the side-overlap coefficient that Magic gives an edge over a plate about 1 um wide
+PLATE_FRINGE = 0.8  # share of the side-overlap coefficient that Magic gives an edge over a plate about 1 um wide
+GAP_FRINGE = 0.6  # share of the substrate fringe left to an edge in the gap between plates
 
 
 def _polygons(shapes):
@@ -109,7 +110,7 @@ def estimate(layout):
                 + _area(_and(rim, plate)) / DELTA * PLATE_FRINGE * kit.EDGE_OVER[("m4", "m3")])
         bare = _not(polygons, plate_all)
         add(net, GROUND, _area(bare) * kit.AREA_TO_SUBSTRATE["m4"]
-            + _area(_not(rim, plate_all)) / DELTA * kit.EDGE_TO_SUBSTRATE["m4"])
+            + _area(_not(rim, plate_all)) / DELTA * GAP_FRINGE * kit.EDGE_TO_SUBSTRATE["m4"])
         for shield_net, shield in shields.items():
             add(net, shield_net, _area(_and(polygons, shield)) * kit.OVERLAP[("m5", "m4")]
                 + _area(_and(rim, shield)) / DELTA * kit.EDGE_OVER[("m4", "m5")])

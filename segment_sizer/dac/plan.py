@@ -15,8 +15,9 @@ KTC_SIGMA = 0.2e-3  # V per side
 HOT = 125.0  # C
 EXTERNAL_LOAD = 8e-15  # comparator input pair (about 6 fF) and sampling switch (about 2 fF) on the top plate
 MAX_ROWS = 5
-MAX_SERIES = 6  # units in one series string of the bridge
-SERIES_ROWS = 2  # bridge rows that hold a series string
+MAX_SERIES = 8  # units in one series string of the bridge
+SERIES_ROWS = 3  # bridge rows that hold a series string
+TRIED = 40  # bridges nearest the target that are laid out and estimated
 UNIT_PENALTY = 0.003  # LSB of predicted DNL that one more bridge unit must buy
 FIXED = (parasitics.GROUND, SHIELD)
 
@@ -203,6 +204,18 @@ def bridge_choices(rows):
     return found
 
 
+def target_bridge(reference):
+    """Bridge that makes the B0 unit weigh 2^-l of the MSB section's smallest bit, other loads as in reference.
+
+    From w0/wl = c0 b / (cl (S + b)), with S all else on the bridge node.
+    """
+    ratio = reference.capacitors[0] / reference.capacitors[reference.lsb_bits] * 2 ** reference.lsb_bits
+    rest = sum(reference.capacitors[bit] for bit in range(reference.lsb_bits))
+    rest += reference.capacitors["termination"] + reference.bridge_parasitic
+    share = 1 / ratio
+    return share * rest / (1 - share)
+
+
 def bridge_value(bridge):
     return sum(1 / count for count in bridge if count)
 
@@ -257,11 +270,20 @@ def plan(bits, kit_name=kit.KIT, pdk_root=None):
     best = None
     for _, msb_bits, rows, msb_columns, lsb_columns, unit in options[:3]:
         lsb_bits = bits - 1 - msb_bits
-        for bridge in bridge_choices(rows):
-            if not _fits((msb_bits, lsb_bits, rows, msb_columns, lsb_columns, bridge), unit):
-                continue
-            candidate = evaluate(bits, msb_bits, rows, msb_columns, lsb_columns, bridge, unit, nominal_mim,
-                                 low_mim, limit)
+        arguments = (bits, msb_bits, rows, msb_columns, lsb_columns)
+        choices = [bridge for bridge in bridge_choices(rows)
+                   if _fits((msb_bits, lsb_bits, rows, msb_columns, lsb_columns, bridge), unit)]
+        reference = evaluate(*arguments, (1,) + (0,) * (rows - 1), unit, nominal_mim, low_mim, limit)
+        tried = {}
+        # a second pass aims again with the fillers and parasitics of the first pass's best
+        for _ in range(2):
+            target = target_bridge(reference) / reference.bridge_capacitance * bridge_value(reference.bridge)
+            choices.sort(key=lambda bridge: abs(bridge_value(bridge) - target))
+            for bridge in choices[:TRIED]:
+                if bridge not in tried:
+                    tried[bridge] = evaluate(*arguments, bridge, unit, nominal_mim, low_mim, limit)
+            reference = min(tried.values(), key=lambda candidate: candidate.dnl)
+        for candidate in tried.values():
             score = (candidate.dnl + UNIT_PENALTY * candidate.bridge_units, candidate.area)
             if best is None or score < best[0]:
                 best = (score, candidate)
