@@ -2,7 +2,6 @@ import argparse
 import sys
 
 from . import comparator
-from .dac import compiler, plan
 
 
 def _netlist(arguments):
@@ -10,8 +9,15 @@ def _netlist(arguments):
 
 
 def _dac(arguments):
+    # The comparator's netlister runs on the bare interpreter, so the compiler's packages load only here.
+    from .dac import compiler, plan
+
     command = f"segment-sizer dac --bits {arguments.bits} --kit {arguments.kit}"
-    chosen = compiler.compile_array(arguments.bits, arguments.kit, arguments.out_dir, command)
+    try:
+        chosen = compiler.compile_array(arguments.bits, arguments.kit, arguments.out_dir, command)
+    except plan.PlanError as error:
+        print(f"segment-sizer: {error}", file=sys.stderr)
+        return 1
     print(f"cdac{chosen.bits}: {chosen.msb_bits} + {chosen.lsb_bits} bits, unit {chosen.unit:g} um, "
           f"bridge {chosen.bridge_capacitance / chosen.unit_capacitance:.3f} units, gain {chosen.gain:.4f}")
 
@@ -34,11 +40,10 @@ def main(argv=None):
 
     arguments = parser.parse_args(argv)
     try:
-        arguments.run(arguments)
-    except (comparator.SizeError, plan.PlanError) as error:
+        return arguments.run(arguments) or 0
+    except comparator.SizeError as error:
         print(f"segment-sizer: {error}", file=sys.stderr)
         return 1
-    return 0
 
 
 if __name__ == "__main__":
