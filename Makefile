@@ -6,7 +6,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 DAC_CELLS := cdac5 cdac6 cdac7 cdac8
 DAC_SOURCES := $(wildcard segment_sizer/dac/*.py) segment_sizer/kit.py segment_sizer/equations/sampling.py segment_sizer/equations/kitdata.py
 
-.PHONY: all netlists layouts views check test signoff characterise clean
+.PHONY: all netlists layouts views check test ring-check signoff characterise clean
 
 all: $(VENV)/done netlists layouts views
 
@@ -53,10 +53,14 @@ build/lef/cdac%.lef: build/dac/cdac%.lef
 	cp $< $@
 
 # CHECKS
-check: all test signoff
+check: all test ring-check signoff
 
 test: $(VENV)/done
 	$(VENV)/bin/pytest -q tests
+
+# The ring check reads the GDS that the compiler drew, so it needs no extraction.
+ring-check: layouts
+	$(VENV_PYTHON) -m segment_sizer.dac.ring $(DAC_CELLS:%=build/gds/%.gds)
 
 signoff: all
 	signoff run signoff/sar7.toml
