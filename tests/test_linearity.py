@@ -178,7 +178,8 @@ def test_deck_steps_both_sides():
     assert "xp topp b5p b4p b3p b2p b1p b0p 0 cdac7" in lines
     assert "xn topn b5n b4n b3n b2n b1n b0n 0 cdac7" in lines
     assert sum(1 for line in lines if line.startswith(("vp", "vn"))) == 12
-    assert sum(1 for line in lines if line.startswith("echo top_level")) == 7
+    assert sum(1 for line in lines if line.startswith("meas tran")) == 14
+    assert sum(1 for line in lines if line.startswith("echo top_step")) == 6
 
 
 def test_load_is_the_plans():
@@ -186,29 +187,28 @@ def test_load_is_the_plans():
 
 
 def test_good_log_by_hand():
-    steps = linearity.levels((CASES / "good_log.txt").read_text())
-    positive, negative = linearity.weights(steps, VREF)
+    positive, negative = linearity.weights(linearity.steps((CASES / "good_log.txt").read_text()), VREF)
     assert positive[0] == pytest.approx(0.0248354 / 1.8)
-    assert negative[5] == pytest.approx((1.54878 - 0.761787) / 1.8)
+    assert negative[5] == pytest.approx(0.786993 / 1.8)
 
 
 @pytest.mark.parametrize("case, message", [
-    ("log_short", "6 top_level lines, not 7"),
+    ("log_short", "5 top_step lines, not 6"),
     ("log_garbled", "unread numbers"),
-    ("log_repeated", "step 3 is repeated"),
-    ("log_fields", "expected a step and two levels"),
+    ("log_repeated", "bit 3 is repeated"),
+    ("log_fields", "expected a bit and two steps"),
     ("log_not_finite", "not finite"),
-    ("log_out_of_range", "out of 0 to 6"),
+    ("log_out_of_range", "bit 6 is out of 0 to 5"),
 ])
 def test_bad_logs_fail(case, message):
     with pytest.raises(linearity.LinearityError, match=message):
-        linearity.levels((CASES / f"{case}.txt").read_text())
+        linearity.steps((CASES / f"{case}.txt").read_text())
 
 
-def test_falling_level_fails():
-    steps = linearity.levels((CASES / "log_falling.txt").read_text())
-    with pytest.raises(linearity.LinearityError, match="B2 of side n moves its top plate by .* not up"):
-        linearity.weights(steps, VREF)
+def test_falling_step_fails():
+    found = linearity.steps((CASES / "log_falling.txt").read_text())
+    with pytest.raises(linearity.LinearityError, match="B2 of side n moves its top plate by -0.0041 V, not up"):
+        linearity.weights(found, VREF)
 
 
 @pytest.mark.parametrize("case, message", [

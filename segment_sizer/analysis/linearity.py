@@ -60,7 +60,7 @@ def node(side, net):
 
 
 def deck(header, netlist, bits=BITS, vref=1.8):
-    """Steps every bottom plate of both sides from 0 to vref in turn, B0 first, and echoes both top plates."""
+    """Steps every bottom plate of both sides from 0 to vref in turn, B0 first, and echoes each top-plate step."""
     name = cell_name(bits)
     lines = [f"* bit weights of both sides of the extracted {name}",
              f".include {Path(header).resolve()}", f".include {Path(netlist).resolve()}"]
@@ -76,11 +76,14 @@ def deck(header, netlist, bits=BITS, vref=1.8):
             lines.append(f"v{side}{bit} {node(side, f'B{bit}')} 0 "
                          f"pwl(0 0 {start:g} 0 {start + STEP / 100:g} {vref:g})")
     lines += [".control", "set num_threads=1", f"tran 10p {bits * STEP:g} 0 10p uic"]
-    for step in range(bits):
-        at = (step + 0.5) * STEP
-        for side in SIDES:
-            lines.append(f"meas tran {side}{step} find v({node(side, 'TOP')}) at={at:g}")
-        lines.append(f"echo top_level {step} " + " ".join(f"$&{side}{step}" for side in SIDES))
+    for level in range(bits):
+        at = (level + 0.5) * STEP
+        lines += [f"meas tran {side}{level} find v({node(side, 'TOP')}) at={at:g}" for side in SIDES]
+
+    # echo prints six digits, so the steps are taken here rather than from echoed levels
+    for bit in range(bits - 1):
+        lines += [f"let d{side}{bit} = {side}{bit + 1} - {side}{bit}" for side in SIDES]
+        lines.append(f"echo top_step {bit} " + " ".join(f"$&d{side}{bit}" for side in SIDES))
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -106,37 +109,37 @@ def check_netlist(path, bits=BITS):
         raise LinearityError(f"netlist {path}: {name} has no .ends")
 
 
-def levels(log_text, bits=BITS):
-    """Top-plate levels of both sides after each step: [(p, n), ...] from all plates low to all high."""
+def steps(log_text, bits=BITS):
+    """Top-plate step of both sides for each bit, B0 first: [(p, n), ...] (V)."""
     found = {}
     for number, line in enumerate(log_text.splitlines(), 1):
-        if not line.startswith("top_level"):
+        if not line.startswith("top_step"):
             continue
         fields = line.split()
         if len(fields) != 4:
-            raise LinearityError(f"log line {number}: expected a step and two levels: {line.strip()}")
+            raise LinearityError(f"log line {number}: expected a bit and two steps: {line.strip()}")
         try:
-            step = int(fields[1])
+            bit = int(fields[1])
             values = tuple(float(text) for text in fields[2:])
         except ValueError:
             raise LinearityError(f"log line {number}: unread numbers: {line.strip()}") from None
         if not all(math.isfinite(value) for value in values):
-            raise LinearityError(f"log line {number}: a level is not finite: {line.strip()}")
-        if not 0 <= step < bits:
-            raise LinearityError(f"log line {number}: step {step} is out of 0 to {bits - 1}")
-        if step in found:
-            raise LinearityError(f"log line {number}: step {step} is repeated")
-        found[step] = values
-    if len(found) != bits:
-        raise LinearityError(f"the log holds {len(found)} top_level lines, not {bits}")
-    return [found[step] for step in range(bits)]
+            raise LinearityError(f"log line {number}: a step is not finite: {line.strip()}")
+        if not 0 <= bit < bits - 1:
+            raise LinearityError(f"log line {number}: bit {bit} is out of 0 to {bits - 2}")
+        if bit in found:
+            raise LinearityError(f"log line {number}: bit {bit} is repeated")
+        found[bit] = values
+    if len(found) != bits - 1:
+        raise LinearityError(f"the log holds {len(found)} top_step lines, not {bits - 1}")
+    return [found[bit] for bit in range(bits - 1)]
 
 
-def weights(steps, vref=1.8):
+def weights(found, vref=1.8):
     """Top-plate step per bottom-plate volt of each side, B0 first."""
     sides = []
     for index, side in enumerate(SIDES):
-        side_weights = tuple((high[index] - low[index]) / vref for low, high in zip(steps, steps[1:]))
+        side_weights = tuple(pair[index] / vref for pair in found)
         for bit, weight in enumerate(side_weights):
             if weight <= 0:
                 raise LinearityError(f"B{bit} of side {side} moves its top plate by {weight * vref:.4g} V, "
@@ -296,7 +299,7 @@ def measure(header, netlist, folder, vref, vcm):
         raise LinearityError(f"header {header} is missing")
     check_netlist(netlist)
     log = run_ngspice(deck(header, netlist, BITS, vref), folder)
-    sides = weights(levels(log), vref)
+    sides = weights(steps(log), vref)
     result = analyse(sides, vref, vcm)
     Path(folder, "transfer.txt").write_text(transfer_table(sides, result))
     return result
