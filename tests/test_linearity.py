@@ -5,9 +5,10 @@ from pathlib import Path
 import pytest
 
 from segment_sizer.analysis import linearity
-from segment_sizer.dac import plan
+from segment_sizer.dac import plan, proof
 
 CASES = Path(__file__).parent / "cases" / "linearity"
+FIXTURES = Path(__file__).parent / "fixtures"
 VREF, VCM = 1.8, 0.9
 UNIT = 0.01  # B0 weight of the hand arrays, so that one LSB is VREF * UNIT
 
@@ -227,6 +228,36 @@ def test_folder_for_a_netlist_fails():
         linearity.check_netlist(CASES)
 
 
+# RECORDED RUNS
+
+def _recorded(name):
+    found = linearity.steps((FIXTURES / "linearity" / name / "run_log.txt").read_text())
+    return linearity.weights(found, VREF)
+
+
+def test_recorded_tt_run():
+    result = linearity.analyse(_recorded("tt"), VREF, VCM)
+    # printed by that run
+    assert result.dnl_lsb == pytest.approx(0.0927672, abs=1e-6)
+    assert result.inl_lsb == pytest.approx(0.141373, abs=1e-6)
+    assert result.gain == pytest.approx(0.883036, abs=1e-6)
+
+
+def test_recorded_sample_has_its_own_mismatch_on_each_side():
+    positive, negative = _recorded("tt_sample_1")
+    assert all(abs(p / n - 1) > 1e-5 for p, n in zip(positive, negative))
+    result = linearity.analyse((positive, negative), VREF, VCM)
+    assert (result.dnl_lsb, result.inl_lsb) == pytest.approx((0.125453, 0.159283), abs=1e-6)
+
+
+def test_weights_agree_with_the_proof_deck():
+    # the proof's deck steps one side of the same extraction at tt with the same load
+    recorded = proof.measurement((FIXTURES / "dac_proof" / "cdac7" / "run_log.txt").read_text(), 7)
+    positive, negative = _recorded("tt")
+    assert positive == negative
+    assert list(positive) == pytest.approx(list(recorded.weights), rel=1e-4)
+
+
 # COMMAND
 
 def _run(tmp_path, netlist, **changes):
@@ -239,8 +270,9 @@ def _run(tmp_path, netlist, **changes):
 def test_ideal_netlist_through_ngspice(tmp_path, capsys):
     assert _run(tmp_path, "ideal_cdac7.spice") == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    assert float(printed["dnl_lsb"]) < 1e-3
-    assert float(printed["inl_lsb"]) < 1e-3
+    # ngspice echoes six digits
+    assert float(printed["dnl_lsb"]) < 1e-4
+    assert float(printed["inl_lsb"]) < 1e-4
     assert printed["dnl_ok"] == printed["inl_ok"] == "1"
     # B0 on the bridge node: 3 fF through a quarter, over 45 + 3 fF of array and 8 fF of load
     assert float(printed["gain"]) == pytest.approx(64 * 0.75 / 56, rel=1e-4)

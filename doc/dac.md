@@ -91,6 +91,73 @@ Each size was compiled alone with `python3 -m segment_sizer.cli dac --bits N` on
 
 Most of the time is the bridge search, which lays out and estimates up to about 80 candidates per floorplan.
 
+## Linearity
+
+The linearity bench of signoff/sar7.toml runs `python3 -m segment_sizer.analysis.linearity` on the extracted cdac7, once at each corner and once in each of the 40 Monte Carlo samples at tt. It extracts the bit weights of both sides of the converter with ngspice and runs a behavioural SAR loop on them.
+
+- The deck includes signoff's header (the corner's models, the seed and the mismatch switch) and its netlist of cdac7, and places two instances, one per side, with SHIELD on ground and 8 fF on each top plate for the comparator and the sampling switch. The kit's MIM model draws its mismatch for each unit instance, so the two sides of a sample differ.
+- Every bottom plate steps from 0 to Vref in turn, B0 first, on both sides at once, and the top-plate step of a bit over Vref is its weight. `.option rshunt=1e15` gives the top plates, the bridge nodes and the series nodes of the bridge a path to ground, and the transient starts with uic. ngspice echoes six digits, so the deck echoes each step rather than each level.
+- The loop switches as the converter does, with partial Vcm-based switching (Xing et al., Section III-B). The top plates hold the differential input at full size. After decisions 1 and 2 the B5 and B4 plates of the higher side go from Vcm to ground and those of the lower side from Vcm to Vref. After decisions 3 to 6 the higher side's B3 to B0 go from Vref to ground. The comparator is ideal, so the figures belong to the DAC alone.
+- One LSB is Vref times the mean B0 weight of the two sides. The full scale is therefore 2^6 B0 weights of one side, or 2 Vref times the full-scale gain differentially, and not 2 Vref Ct/(Ct + Cp). The ramp has 64 points per LSB and runs 1 LSB past each end of that full scale, or further if the end transitions lie outside it, as they do with a wrong bridge. Each transition found between two ramp points is then placed by 24 halvings of that interval, so the figures are not rounded to the ramp's step.
+- DNL is taken for codes 1 to 126 and INL at transitions 1 to 127, both against the end-point line through the first and last transitions. The plan's predicted DNL and the proof's figures above use the same line, so the three compare directly. The best-fit line would not change the verdict here: in this run it gives an INL of 0.143 LSB at tt (end-point 0.141) and 0.183 LSB at ff_n40_1v62 (end-point 0.216).
+- The command prints dnl_lsb and inl_lsb (the largest magnitudes), dnl_ok and inl_ok (1 when that value is at most 0.5 LSB, else 0) and gain (the full-scale gain, which gates nothing). It writes the weights of both sides and every transition to transfer.txt in its run folder. It ends with status 1 and a message when the header or the netlist is missing or is not the expected cdac7, when ngspice fails, and when the log lacks, repeats or garbles a step or a bit does not move its top plate up.
+
+### Results
+
+From the sign-off run of commit c0bcdf5 (`signoff run signoff/sar7.toml --only spec,faults`). The four linearity rows are met. The spec check as a whole failed in that run, on the rows whose benches are not built yet (each on signoff/pending) and on the pending rows of the four linearity rows, which nothing fails under any more.
+
+| Corner | dnl_lsb | inl_lsb | Full-scale gain |
+|---|---|---|---|
+| tt | 0.0928 | 0.1414 | 0.8830 |
+| ss_n40_1v62, ss_125_1v62, ss_n40_1v98, ss_125_1v98 | 0.0976 | 0.1898 | 0.9155 |
+| ff_n40_1v62, ff_125_1v62, ff_n40_1v98, ff_125_1v98 | 0.1795 | 0.2162 | 0.8448 |
+
+| Row | Limit | Result |
+|---|---|---|
+| dnl_nominal | at most 0.5 LSB | 0.1795 LSB, worst at ff_n40_1v62 |
+| inl_nominal | at most 0.5 LSB | 0.2162 LSB, worst at ff_n40_1v62 |
+| dnl | at least 0.95 | 1.0, 40 of 40 samples at tt with dnl_lsb 0.078 to 0.131 (mean 0.103) |
+| inl | at least 0.95 | 1.0, 40 of 40 samples at tt with inl_lsb 0.113 to 0.177 (mean 0.148) |
+
+The four ss corners give the same figures, as do the four ff corners, because neither the kit's MIM model nor the extracted wiring depends on temperature or supply. The full-scale gain over the 40 samples ranges from 0.8797 to 0.8859. The ff corners, at the kit's low MIM capacitance, are the least linear. At tt and ff the worst DNL sits at codes 31, 32, 95 and 96, where decision 2 hands over from B4 to B3 and below, and at the ss corners at codes 15, 16, 47 and 48, one bit lower.
+
+At tt the weights agree with those of the proof deck above to five digits, and dnl_lsb and inl_lsb (0.093 and 0.141) agree with the one-side DNL and twice the one-side INL in its table (0.093 and 0.071), as the second check below expects.
+
+### Proof of the loop
+
+- tests/test_linearity.py runs the loop on a 4-bit array with B1 of 2.5 units on both sides instead of 2. By hand the Vcm-based steps are 4 and 2.5 LSB and B0 steps by 1 LSB, which puts the transitions at 0, ±0.5, ±1.5, ±2.5, ±4, ±5.5, ±6.5 and ±7.5 LSB. The end-point LSB is then 15/14 LSB, the worst DNL 8/15 (codes 7 and 8, half an LSB wide) and the worst INL 2/3 (transitions 5 and 11). The loop gives every transition, every DNL and both worst values within 1e-6 LSB.
+- With equal sides every odd transition is a level of one side's bit sum, at twice its spacing, and every even one halves the gap. The DNL is then that of `plan.linearity()` on one side and the INL is twice its value. The tests hold this on four arrays with 0.5 % random weight errors.
+- A netlist of ideal capacitors with an exact bridge goes through the whole command and ngspice in the tests, and gives a DNL and INL below 1e-4 LSB and a full-scale gain of 48/56.
+
+### CPU time
+
+One run of the command, its ngspice run included, took 0.49 to 0.67 CPU-seconds (user plus system) against a budget of 12 (0.2 CPU-minutes). This was timed with /usr/bin/time, three times each on the tt, tt sample 1 and ff_n40_1v62 folders of the run above, at commit c0bcdf5, while other jobs shared the machine. The 49 runs of a sign-off take about 30 CPU-seconds.
+
+## Faults
+
+| Fault | Patch | Build | Must fail | Seen in the run above |
+|---|---|---|---|---|
+| bridge_two_units | tests/faults/bridge_two_units.patch | make netlists layouts | spec:dnl_nominal | caught, dnl_lsb 0.617 to 0.747 LSB at the nine corners |
+| no_dummy_ring | tests/faults/no_dummy_ring.patch | make layouts | `make ring-check`, which must print "has no unit" | caught, make ended with status 2 |
+
+- bridge_two_units patches `plan()` so that after the search the first empty bridge row takes a string of two units (for cdac7 the rows 1, 5, 5, 6, 0 become 1, 5, 5, 6, 2). The netlist and the GDS then hold two bridge units more than the plan chose, while the predicted weights stay those of the chosen bridge. By the plan's estimate (`evaluate()` with that bridge, its weights put through the loop on both sides) the bridge grows from 1.657 to 2.148 units and the DNL to 0.70 LSB. Note that two units fewer, taken from the longest string (1, 5, 5, 4, 0), move the predicted DNL only to 0.23 LSB, which dnl_nominal would not catch, so the fault adds units.
+- no_dummy_ring patches `floorplan.build()` so that it places no ring. The compiler then draws and netlists no dummy, and the outermost active units lose their outer neighbours.
+
+### Ring check
+
+`make ring-check` runs `python -m segment_sizer.dac.ring` on build/gds/cdac5.gds to cdac8.gds, and `make check` calls it. The check reads the top cell with gdstk and takes every capm rectangle as a unit. A unit whose capm contact and bottom-plate contact meet on one connected piece of metal 4 has its plates tied, which makes it a dummy or a filler. Every other unit is active and must have a unit of its own size exactly one pitch away (`floorplan.pitch()` of the unit, to the nanometre) on each of its four sides. Ties are found on metal 4 only, which is where the tiler makes them.
+
+A missing or unreadable GDS, more than one top cell, a capm that is not a rectangle, units of two sizes and a GDS without a unit end the check with status 1 and a message. tests/test_ring.py draws small arrays with the tiler and holds the check to a dummy removed above an active unit and above a filler, a dummy one grid step (5 nm) off its place in either direction and one grid step smaller, and a ring removed.
+
+| Cell | Units | Active | Missing neighbours |
+|---|---|---|---|
+| cdac5 | 54 | 15 | none |
+| cdac6 | 63 | 22 | none |
+| cdac7 | 84 | 36 | none |
+| cdac8 | 84 | 32 | none |
+
+These are from `make ring-check` on the working tree of commit c0bcdf5.
+
 ## For the linearity bench
 
 - The extracted netlist comes from `signoff extract signoff/sar7.toml cdac7` (build/extracted/cdac7.spice, ports as above). Its substrate node untied_substrate is tied to ground inside the subcircuit.
