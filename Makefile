@@ -3,9 +3,12 @@ VENV := .venv
 VENV_PYTHON := $(VENV)/bin/python
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlists layouts check test equations signoff characterise clean
+DAC_CELLS := cdac5 cdac6 cdac7 cdac8
+DAC_SOURCES := $(wildcard segment_sizer/dac/*.py) segment_sizer/kit.py segment_sizer/equations/sampling.py segment_sizer/equations/kitdata.py
 
-all: $(VENV)/done netlists layouts
+.PHONY: all netlists layouts views check test ring-check equations signoff characterise clean
+
+all: $(VENV)/done netlists layouts views
 
 $(VENV)/done: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -20,7 +23,7 @@ LIMITS := cells/comparator.limits
 BOUNDARIES := $(patsubst tests/cases/sizes/boundary_%.sizes,comparator_%,$(wildcard tests/cases/sizes/boundary_*.sizes))
 
 # NETLISTS
-netlists: cells/comparator.spice $(BOUNDARIES:%=build/spice/%.spice)
+netlists: cells/comparator.spice $(BOUNDARIES:%=build/spice/%.spice) $(DAC_CELLS:%=build/dac/%.spice)
 
 # The netlister needs only the standard library, so a fault copy can rebuild
 # without the virtual environment.
@@ -30,8 +33,20 @@ cells/comparator.spice: cells/comparator.sizes $(LIMITS) segment_sizer/comparato
 build/spice/comparator_%.spice: tests/cases/sizes/boundary_%.sizes $(LIMITS) segment_sizer/comparator.py
 	$(PYTHON) -m segment_sizer.cli netlist comparator --sizes $< --limits $(LIMITS) --name comparator_$* --out $@
 
+# The compiler writes the netlist, GDS and LEF of one size together. It runs as a
+# module from the project's root so that a patched copy runs its own sources.
+build/dac/cdac%.spice: $(DAC_SOURCES) $(VENV)/done
+	$(VENV_PYTHON) -m segment_sizer.cli dac --bits $* --out-dir build/dac
+
+build/dac/cdac%.gds build/dac/cdac%.lef: build/dac/cdac%.spice
+	test -s $@
+
 # LAYOUTS
-layouts: build/gds/comparator.gds $(BOUNDARIES:%=build/gds/%.gds)
+layouts: build/gds/comparator.gds $(BOUNDARIES:%=build/gds/%.gds) $(DAC_CELLS:%=build/gds/%.gds)
+
+build/gds/cdac%.gds: build/dac/cdac%.gds
+	mkdir -p build/gds
+	cp $< $@
 
 # $(call draw,CELL) draws the size table $< as the top cell CELL
 define draw
@@ -48,8 +63,15 @@ build/gds/comparator.gds: cells/comparator.sizes layout/comparator.tcl $(LIMITS)
 build/gds/comparator_%.gds: tests/cases/sizes/boundary_%.sizes layout/comparator.tcl $(LIMITS)
 	$(call draw,comparator_$*)
 
+# VIEWS
+views: $(DAC_CELLS:%=build/lef/%.lef)
+
+build/lef/cdac%.lef: build/dac/cdac%.lef
+	mkdir -p build/lef
+	cp $< $@
+
 # CHECKS
-check: all test equations signoff
+check: all test ring-check equations signoff
 
 test: $(VENV)/done
 	$(VENV)/bin/pytest -q tests
@@ -58,6 +80,10 @@ test: $(VENV)/done
 equations: all
 	signoff extract signoff/sar7.toml comparator
 	$(VENV_PYTHON) -m segment_sizer.equations.check --corner tt --corner ss_125_1v62 --pending signoff/pending
+
+# The ring check reads the GDS that the compiler drew, so it needs no extraction.
+ring-check: layouts
+	$(VENV_PYTHON) -m segment_sizer.dac.ring $(DAC_CELLS:%=build/gds/%.gds)
 
 signoff: all
 	signoff run signoff/sar7.toml
@@ -69,7 +95,8 @@ signoff: all
 CHARACTERISE_POINTS ?= tt:devices:0.9 ss_125_1v62:devices:0.6525 tt:input:0.9 ss_125_1v62:input:0.6525 tt:stage:0.9
 
 characterise: all
-	signoff extract signoff/sar7.toml comparator
+	signoff extract signoff/sar7.toml comparator $(DAC_CELLS)
+	$(VENV_PYTHON) -m segment_sizer.dac.proof $(DAC_CELLS:cdac%=--bits %) --folder build/characterise/dac_proof --pending signoff/pending
 	$(VENV_PYTHON) -m segment_sizer.analysis.decision --corner tt --folder build/characterise/decision_tt
 	$(VENV_PYTHON) -m segment_sizer.equations.check --pending signoff/pending --folder build/characterise/equations --tables doc/equations_tables.md
 	$(VENV_PYTHON) -m segment_sizer.equations.comparator_check --corner tt --fit-gamma --energy --folder build/characterise/comparator_tt
