@@ -29,7 +29,7 @@ First review
      - With top-plate sampling the full scale is Ct/(Ct + Cp) of 2 Vref, so a -1 dB tone of 2 Vref clips.
      - medium
      - Full scale from the extracted top-plate gain, stimuli and expected codes computed from it.
-     - Not covered yet: the DAC and the ramp and fft benches are not built. The comparator's half-LSB step assumes a gain of 0.85.
+     - The array compiler predicts the gain and the bit weights of each size, and tests/test_dac_proof.py holds them to the extracted arrays (doc/dac.md). The linearity bench takes its full scale from the extracted weights. The ramp and fft benches are not built yet, and the comparator's half-LSB step still assumes a gain of 0.85.
    * - 4
      - VCM switches and VREF drivers gated at VDD level leak at ff and 125 C and settle too slowly at ss and -40 C.
      - medium
@@ -39,7 +39,7 @@ First review
      - A whole-unit bridge capacitor cannot absorb the bridge-node parasitic, and DNL reaches 0.5 LSB at 0.8 units of it.
      - medium
      - Bridge built from units in series and parallel to the value the predicted parasitic needs.
-     - Not covered yet: the array compiler is not built (brief:cdac7).
+     - The compiler searches the bridge among series and parallel unit strings against its predicted bridge-node parasitic (doc/dac.md, Plan). The linearity bench holds dnl_nominal and inl_nominal at every corner and the dnl and inl yields in 40 samples, and the bridge_two_units fault fails dnl_nominal.
    * - 6
      - The comparator stops deciding at low input common mode (no trip within 30 ns at 0.56 V, ss, -40 C, 1.62 V).
      - medium

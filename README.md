@@ -10,8 +10,8 @@ On a fresh machine, from the project's root:
 
 | Command | What it does |
 |---|---|
-| `make` | creates the Python environment (.venv), regenerates the netlists in cells/ from their size tables and builds every layout into build/ |
-| `make check` | runs pytest, the design equations against ngspice at tt and ss_125_1v62, then `signoff run signoff/sar7.toml` on what `make` built |
+| `make` | creates the Python environment (.venv), regenerates the comparator's netlists from their size tables, compiles the capacitor DACs cdac5 to cdac8 (netlist, GDS and LEF) and builds every layout into build/ |
+| `make check` | runs pytest, the dummy-ring check of the DAC layouts, the design equations against ngspice at tt and ss_125_1v62, then `signoff run signoff/sar7.toml` on what `make` built |
 | `make characterise` | long runs outside CI: transient noise of the extracted comparator by the probability-of-one method, the decision-time hand check and the design equations at all nine corners, whose figures go into doc/ |
 
 `.ci/run` installs what it needs, runs `make check` and prints signoff/pending.
@@ -26,12 +26,13 @@ On a fresh machine, from the project's root:
 
 | Folder | Contents |
 |---|---|
-| segment_sizer/ | the Python tool (kit data, the ngspice runner, design equations, cell netlisters, analysis of bench results, command line) |
+| segment_sizer/ | the Python tool (kit data, the ngspice runner, design equations, cell netlisters, the DAC compiler, analysis of bench results, command line) |
 | cells/ | size tables and the SPICE schematics generated from them |
 | layout/ | Magic Tcl generators |
 | benches/ | ngspice decks |
+| views/ | committed LEF views of the DACs, held to the built ones by signoff's rebuilt check |
 | signoff/ | sar7.toml, the locked limits and the pending list |
 | doc/ | design notes, the review table and run records |
 | tests/ | pytest; tests/cases for our own inputs, tests/fixtures for recorded tool output, tests/faults for planted faults |
 
-The comparator netlist is regenerated from its size table with `segment-sizer netlist comparator`. Design notes are in doc/: the design equations and their ngspice checks (equations.md, with the generated tables in equations_tables.md), the comparator (comparator.md), the review findings and how each is covered (design_review.rst), and the measured run times (runs.md).
+The comparator netlist is regenerated from its size table with `segment-sizer netlist comparator`, and `segment-sizer dac --bits N` compiles the N-bit capacitor DAC (5 to 8 bits). Design notes are in doc/: the design equations and their ngspice checks (equations.md, with the generated tables in equations_tables.md), the comparator (comparator.md), the capacitor DACs with their linearity bench and faults (dac.md), the review findings and how each is covered (design_review.rst), and the measured run times (runs.md).

@@ -157,10 +157,3 @@ A missing or unreadable GDS, more than one top cell, a capm that is not a rectan
 | cdac8 | 84 | 32 | none |
 
 These are from `make ring-check` on the working tree of commit c0bcdf5.
-
-## For the linearity bench
-
-- The extracted netlist comes from `signoff extract signoff/sar7.toml cdac7` (build/extracted/cdac7.spice, ports as above). Its substrate node untied_substrate is tied to ground inside the subcircuit.
-- A bit is stepped by driving its B port, with every other B port and SHIELD held, and reading TOP. `proof.deck()` and `proof.netlist_file()` show the form: TOP and every inner node need a 1e15 ohm path to ground and the transient runs with uic.
-- The plan's predicted weights are `plan.plan(7).weights`, B0 first. The bridge is given by `Plan.bridge` (units in series per row) and drawn by `floorplan.build()`, so a changed bridge reaches the netlist and the GDS alike.
-- The compiler runs as `.venv/bin/python -m segment_sizer.cli` from the project's root, so a patched copy of the project compiles its own sources.
