@@ -23,6 +23,15 @@ In the CI run of commit 875bebd below the spec check makes 49 noise runs (nine c
 | the five probability-of-one points of `make characterise` at commit 9fc0f3d, four ngspice processes | 65.6 min | 227 CPU-minutes, 41.5 to 52.9 a point |
 | `python3 -m segment_sizer.analysis.decision --corner tt` on the tree of commit 875bebd | 5.2 s | 5.0 s |
 
+## Capacitor DACs
+
+| Run | Time | Budget |
+|---|---|---|
+| `python3 -m segment_sizer.cli dac --bits N` for cdac5, cdac6, cdac7 and cdac8, each alone on the tree of commit 10441a3 while a sign-off run went on beside it | 5.8, 12.8, 11.3 and 12.9 CPU-s | none |
+| one linearity run (weights of both extracted cdac7 sides and the behavioural loop), tt, tt sample 1 and ff_n40_1v62 at commit c0bcdf5, three times each | 0.49 to 0.67 CPU-s | 0.2 CPU-minutes (12 s) |
+
+doc/dac.md gives the details of both.
+
 ## Design equations
 
 | Run | CPU time | Budget |
@@ -39,5 +48,6 @@ In the CI run of commit 875bebd below the spec check makes 49 noise runs (nine c
 | .ci/run of commit 4e18356 on a clean clone, empty HOME | 5 min 4 s | 28.9 min | SIGNOFF OPEN, pytest 71 passed |
 | .ci/run of commit 875bebd on a clean clone, empty HOME, while other jobs loaded the machine | 7 min 8 s | 31.8 min | SIGNOFF OPEN, pytest 298 passed |
 | .ci/run of commit 755516c on a clean clone, empty HOME, while other jobs loaded the machine | 6 min 38 s | 27.5 min | SIGNOFF OPEN, pytest 487 passed, equation checks 62 CPU-s |
+| .ci/run of commit 13c74f0 (the DACs merged) on a clean clone, empty HOME, while other jobs loaded the machine | 14 min 15 s | 37.1 min | SIGNOFF OPEN, pytest 615 passed in 128 s, spec 347 s, three faults 156 s |
 
 Within the first run the virtual environment and the layout build took under a minute, pytest 9.3 s, DRC 8 s, LVS and extraction 1 s each, the spec check 212 s and the quarter-width fault 48 s. In the run of commit 875bebd pytest took 44.5 s, the layouts of the comparator and its three boundary cells a few seconds, and the quarter-width fault 56 s. The 60-minute limit leaves room for the benches still to come.
