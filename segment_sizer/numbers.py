@@ -10,3 +10,18 @@ def finite(text, where, error):
     if not math.isfinite(value):
         raise error(f"{where}: {text!r} is not finite")
     return value
+
+
+def records(log_text, key, count, error, source="run.log"):
+    """The values of the COUNT lines 'KEY index value' of a log, or the given error."""
+    values = []
+    for number, line in enumerate(log_text.splitlines(), 1):
+        if not line.startswith(key + " "):
+            continue
+        fields = line.split()
+        if len(fields) != 3:
+            raise error(f"{source}:{number}: expected {key}, an index and a value: {line.strip()}")
+        values.append(finite(fields[2], f"{source}:{number}", error))
+    if len(values) != count:
+        raise error(f"{source} holds {len(values)} {key} lines, not {count}")
+    return values

@@ -111,24 +111,24 @@ def deck(body, corner_entry, netlist, seed=1, pdk_root=None, mismatch=False):
     return "\n".join(lines) + "\n"
 
 
-def run_deck(text, folder):
-    """Runs a whole deck with one thread in its own folder and returns the log text."""
+def run_deck(text, folder, name="run"):
+    """Runs a whole deck with one thread in its own folder as NAME.sp and returns the log text."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "run.sp").write_text(text)
+    (folder / f"{name}.sp").write_text(text)
     environment = dict(os.environ, OMP_NUM_THREADS="1")
     try:
-        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment,
+        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, env=environment,
                                 capture_output=True, text=True)
     except FileNotFoundError:
         raise SpiceError("ngspice is not on PATH") from None
     log = result.stdout + result.stderr
-    (folder / "run.log").write_text(log)
+    (folder / f"{name}.log").write_text(log)
     if result.returncode != 0:
-        raise SpiceError(f"ngspice ended with {result.returncode} in {folder}")
+        raise SpiceError(f"ngspice ended with {result.returncode}, see {folder / (name + '.log')}")
     found = ERROR_LINE.search(log)
     if found:
-        raise SpiceError(f"ngspice reported {found.group(0).strip()!r} in {folder / 'run.log'}")
+        raise SpiceError(f"ngspice reported {found.group(0).strip()!r} in {folder / (name + '.log')}")
     return log
 
 

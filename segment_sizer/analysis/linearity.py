@@ -1,14 +1,12 @@
 import argparse
 import math
 import os
-import re
-import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from ..dac.netlist import cell_name, ports
-from ..spice import ERROR_LINE
+from ..dac.netlist import cell_body, cell_name, ports
+from .. import spice
 
 BITS = 7
 LEADING = 2  # bits with Vcm-based switching, the rest switch one side from Vref to ground
@@ -98,15 +96,7 @@ def check_netlist(path, bits=BITS):
         raise LinearityError(f"netlist {path} cannot be read: {error.strerror}") from None
     except UnicodeDecodeError:
         raise LinearityError(f"netlist {path} is not text") from None
-    name = cell_name(bits)
-    header = re.search(rf"^\.subckt\s+{name}\s+(.*)$", text, re.M | re.I)
-    if not header:
-        raise LinearityError(f"netlist {path} holds no subcircuit {name}")
-    found = header.group(1).split()
-    if found != ports(bits):
-        raise LinearityError(f"netlist {path}: ports {' '.join(found)} differ from {' '.join(ports(bits))}")
-    if not re.search(rf"^\.ends\b", text[header.end():], re.M | re.I):
-        raise LinearityError(f"netlist {path}: {name} has no .ends")
+    cell_body(text, bits, f"netlist {path}", LinearityError)
 
 
 def steps(log_text, bits=BITS):
@@ -149,23 +139,10 @@ def weights(found, vref=1.8):
 
 
 def run_ngspice(deck_text, folder):
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "weights.sp").write_text(deck_text)
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
     try:
-        result = subprocess.run(["ngspice", "-b", "weights.sp"], cwd=folder, env=environment,
-                                capture_output=True, text=True)
-    except FileNotFoundError:
-        raise LinearityError("ngspice is not on PATH") from None
-    log = result.stdout + result.stderr
-    (folder / "weights.log").write_text(log)
-    if result.returncode != 0:
-        raise LinearityError(f"ngspice ended with {result.returncode}, see {folder / 'weights.log'}")
-    found = ERROR_LINE.search(log)
-    if found:
-        raise LinearityError(f"ngspice reported {found.group(0).strip()!r} in {folder / 'weights.log'}")
-    return log
+        return spice.run_deck(deck_text, folder, "weights")
+    except spice.SpiceError as error:
+        raise LinearityError(str(error)) from None
 
 
 # BEHAVIOURAL SAR LOOP

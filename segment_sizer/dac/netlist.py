@@ -1,3 +1,4 @@
+import re
 from collections import Counter
 
 from .. import kit
@@ -11,6 +12,22 @@ def cell_name(bits):
 def ports(bits):
     """Subcircuit ports: the top plate, B[N-2:0] with the MSB first, the shield."""
     return [TOP] + [bit_net(bit) for bit in reversed(range(bits - 1))] + [SHIELD]
+
+
+def cell_body(text, bits, source, error):
+    """The lines of cdacN's subcircuit in a netlist text, once its ports are checked, or the given error."""
+    name = cell_name(bits)
+    header = re.search(rf"^\.subckt\s+{name}\s+(.*)$", text, re.M | re.I)
+    if not header:
+        raise error(f"{source} holds no subcircuit {name}")
+    found = header.group(1).split()
+    if found != ports(bits):
+        raise error(f"{source}: ports {' '.join(found)} differ from {' '.join(ports(bits))}")
+    body = text[header.end():]
+    end = re.search(r"^\.ends\b", body, re.M | re.I)
+    if not end:
+        raise error(f"{source}: {name} has no .ends")
+    return body[:end.start()]
 
 
 def _instance(name, top, bottom, unit, count):

@@ -5,11 +5,11 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from .. import spice
-from ..equations.compare import CompareError, Comparison, listed_keys, pending_rows, problems, table
+from .. import numbers, spice
+from ..equations.compare import CompareError, Comparison, finish, listed_keys, table
 from . import plan as planner
 from .floorplan import SHIELD, TOP, bit_net
-from .netlist import cell_name, ports
+from .netlist import cell_body, cell_name, ports
 
 VREF = 1.8
 PROBE = 1e6  # Hz, for the total top-plate capacitance
@@ -43,20 +43,12 @@ def _value(text, where):
 
 def read_extracted(text, bits, source="extracted netlist"):
     name = cell_name(bits)
-    header = re.search(rf"^\.subckt\s+{name}\s+(.*)$", text, re.M | re.I)
-    if not header:
-        raise ProofError(f"{source} holds no subcircuit {name}")
-    found_ports = header.group(1).split()
-    if found_ports != ports(bits):
-        raise ProofError(f"{source}: ports {' '.join(found_ports)} differ from {' '.join(ports(bits))}")
-    body = text[header.end():]
-    end = re.search(rf"^\.ends\b", body, re.M | re.I)
-    if not end:
-        raise ProofError(f"{source}: {name} has no .ends")
+    body = cell_body(text, bits, source, ProofError)
+    found_ports = ports(bits)
     lines, nodes = [], set()
     top_fixed = 0.0
     devices = 0
-    for number, line in enumerate(body[:end.start()].splitlines(), 1):
+    for number, line in enumerate(body.splitlines(), 1):
         line = line.strip()
         if not line or line.startswith("*"):
             continue
@@ -115,23 +107,7 @@ def deck(bits, top_fixed):
 
 
 def _records(log_text, key, count):
-    values = []
-    for number, line in enumerate(log_text.splitlines(), 1):
-        if not line.startswith(key + " "):
-            continue
-        fields = line.split()
-        if len(fields) != 3:
-            raise ProofError(f"run.log:{number}: expected {key}, an index and a value: {line.strip()}")
-        try:
-            value = float(fields[2])
-        except ValueError:
-            raise ProofError(f"run.log:{number}: {fields[2]!r} is not a number") from None
-        if not math.isfinite(value):
-            raise ProofError(f"run.log:{number}: {fields[2]!r} is not finite")
-        values.append(value)
-    if len(values) != count:
-        raise ProofError(f"run.log holds {len(values)} {key} lines, not {count}")
-    return values
+    return numbers.records(log_text, key, count, ProofError)
 
 
 @dataclass(frozen=True)
@@ -195,15 +171,7 @@ def main(argv=None):
     except (planner.PlanError, ProofError, spice.SpiceError, CompareError) as error:
         print(f"dac proof: {error}", file=sys.stderr)
         return 1
-    text = table(found)
-    for row in pending_rows(found):
-        text += f"missed = {row}\n"
-    Path(arguments.folder, "table.md").write_text(text)
-    print(text, end="")
-    trouble = problems(found, listed)
-    for problem in trouble:
-        print(f"dac proof: {problem}", file=sys.stderr)
-    return 3 if trouble else 0
+    return finish(table(found), found, listed, "dac proof", arguments.folder)
 
 
 if __name__ == "__main__":

@@ -6,7 +6,7 @@ from pathlib import Path
 
 from .. import spice
 from . import comparator, comparator_check, devices, energy, energy_check, kitdata, sampling, sampling_check
-from .compare import CompareError, listed_keys, pending_rows, problems, table
+from .compare import CompareError, finish, listed_keys, pending_rows, table
 
 ERRORS = (spice.SpiceError, CompareError, energy.EnergyError, energy_check.CheckError, sampling.SamplingError,
           sampling_check.CheckError, kitdata.KitDataError, comparator_check.CheckError, devices.DeviceError,
@@ -86,17 +86,10 @@ def main(argv=None):
         print(f"equation check: {error}", file=sys.stderr)
         return 1
     cpu = cpu_seconds() - start
-    print(table(comparisons), end="")
-    for row in pending_rows(comparisons):
-        print(f"missed = {row}")
-    print(f"cpu_s = {cpu:.1f}")
     if arguments.tables:
         command = "python3 -m segment_sizer.equations.check " + " ".join(argv if argv is not None else sys.argv[1:])
         Path(arguments.tables).write_text(tables(comparisons, command, cpu))
-    found = problems(comparisons, listed)
-    for problem in found:
-        print(f"equation check: {problem}", file=sys.stderr)
-    return 3 if found else 0
+    return finish(table(comparisons), comparisons, listed, "equation check", tail=f"cpu_s = {cpu:.1f}\n")
 
 
 if __name__ == "__main__":

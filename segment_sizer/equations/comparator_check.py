@@ -12,7 +12,7 @@ from .. import comparator as cells
 from .. import kit, spice
 from ..analysis import noise, probes
 from . import comparator, devices, kitdata
-from .compare import Comparison, CompareError, listed_keys, pending_rows, problems, table
+from .compare import Comparison, CompareError, finish, listed_keys, table
 
 ROOT = Path(__file__).resolve().parent.parent.parent
 BENCH = ROOT / "benches" / "noise.sp"
@@ -352,17 +352,9 @@ def main(argv=None):
     text = table(comparisons) + "\n" + details(results) + "\n" + text
     for name, (gamma, pair) in gammas.items():
         text += f"gamma {name} = {gamma:.4g} (the pair's part alone {pair:.4g})\n"
-    for row in pending_rows(comparisons):
-        text += f"missed = {row}\n"
     usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
-    text += f"cpu_s = {sum(u.ru_utime + u.ru_stime for u in usage):.1f}\n"
-    Path(arguments.folder).mkdir(parents=True, exist_ok=True)
-    Path(arguments.folder, "table.md").write_text(text)
-    print(text, end="")
-    found = problems(comparisons, listed)
-    for problem in found:
-        print(f"comparator check: {problem}", file=sys.stderr)
-    return 3 if found else 0
+    tail = f"cpu_s = {sum(u.ru_utime + u.ru_stime for u in usage):.1f}\n"
+    return finish(text, comparisons, listed, "comparator check", arguments.folder, tail)
 
 
 if __name__ == "__main__":

@@ -1,4 +1,5 @@
 import math
+import sys
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -91,3 +92,19 @@ def table(comparisons):
         lines.append(f"| {c.equation} | {c.group} | {c.corner} | {c.item} | {c.predicted:.4g}{c.unit} "
                      f"| {c.simulated:.4g}{c.unit} | {c.error * 100:+.2f} % | {c.tolerance * 100:g} % |")
     return "\n".join(lines) + "\n"
+
+
+def finish(text, comparisons, listed, label, folder=None, tail=""):
+    """Adds the missed rows and the tail to a report, writes it to FOLDER/table.md when given, prints it,
+    and returns the exit status, 3 when a miss is not listed or a listed row now meets."""
+    for row in pending_rows(comparisons):
+        text += f"missed = {row}\n"
+    text += tail
+    if folder:
+        Path(folder).mkdir(parents=True, exist_ok=True)
+        Path(folder, "table.md").write_text(text)
+    print(text, end="")
+    found = problems(comparisons, listed)
+    for problem in found:
+        print(f"{label}: {problem}", file=sys.stderr)
+    return 3 if found else 0

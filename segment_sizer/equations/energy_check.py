@@ -7,7 +7,7 @@ from pathlib import Path
 
 from .. import spice
 from . import energy
-from .compare import Comparison, CompareError, listed_keys, pending_rows, problems, worst
+from .compare import Comparison, CompareError, finish, listed_keys, worst
 
 BITS = 7
 MIM = "sky130_fd_pr__cap_mim_m3_1"
@@ -344,14 +344,7 @@ def main(argv=None):
     text += (f"\ncorner = {arguments.corner}\nunit_ff = {run.unit * 1e15:.4g}\ncpu_s = {cpu:.3g}\n"
              f"worst = {bad.group} {bad.item}, predicted {bad.predicted:.4g}, ngspice {bad.simulated:.4g} "
              f"({bad.error * 100:+.3f} %)\n")
-    for row in pending_rows(comparisons):
-        text += f"missed = {row}\n"
-    Path(arguments.folder, "table.md").write_text(text)
-    print(text, end="")
-    found = problems(comparisons, listed)
-    for problem in found:
-        print(f"energy check: {problem}", file=sys.stderr)
-    return 3 if found else 0
+    return finish(text, comparisons, listed, "energy check", arguments.folder)
 
 
 if __name__ == "__main__":

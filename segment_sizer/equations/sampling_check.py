@@ -2,7 +2,7 @@ import math
 import statistics
 from pathlib import Path
 
-from .. import spice
+from .. import numbers, spice
 from . import kitdata, sampling
 from .compare import Comparison
 
@@ -27,23 +27,7 @@ class CheckError(Exception):
 
 
 def _records(log_text, key, count):
-    values = []
-    for number, line in enumerate(log_text.splitlines(), 1):
-        if not line.startswith(key + " "):
-            continue
-        fields = line.split()
-        if len(fields) != 3:
-            raise CheckError(f"run.log:{number}: expected {key}, an index and a value: {line.strip()}")
-        try:
-            value = float(fields[2])
-        except ValueError:
-            raise CheckError(f"run.log:{number}: {fields[2]!r} is not a number") from None
-        if not math.isfinite(value):
-            raise CheckError(f"run.log:{number}: {fields[2]!r} is not finite")
-        values.append(value)
-    if len(values) != count:
-        raise CheckError(f"run.log holds {len(values)} {key} lines, not {count}")
-    return values
+    return numbers.records(log_text, key, count, CheckError)
 
 
 # KT/C
