@@ -42,10 +42,10 @@ define draw
 	test -s $@
 endef
 
-build/gds/comparator.gds: cells/comparator.sizes layout/comparator.tcl $(LIMITS)
+build/gds/comparator.gds: cells/comparator.sizes layout/comparator.tcl layout/common.tcl $(LIMITS)
 	$(call draw,comparator)
 
-build/gds/comparator_%.gds: tests/cases/sizes/boundary_%.sizes layout/comparator.tcl $(LIMITS)
+build/gds/comparator_%.gds: tests/cases/sizes/boundary_%.sizes layout/comparator.tcl layout/common.tcl $(LIMITS)
 	$(call draw,comparator_$*)
 
 # CHECKS

@@ -1,3 +1,5 @@
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+
 # SIZE TABLE
 
 set kinds {
@@ -14,15 +16,6 @@ set kinds {
     buffer_p pfet
     sr_n nfet
     sr_p pfet
-}
-
-# legal device sizes of the kit, um
-set kit_width {0.42 28.0}
-set kit_length {0.15 100.0}
-
-proc on_grid {value} {
-    set steps [expr {$value / 0.005}]
-    expr {abs($steps - round($steps)) < 1e-6}
 }
 
 # place and fields of every row of a table
@@ -52,19 +45,6 @@ proc table_rows {path what columns} {
         lappend rows $where $fields
     }
     return $rows
-}
-
-proc number {value where} {
-    if {![string is double -strict $value]} {
-        error "$where: '$value' is not a number"
-    }
-}
-
-proc fingers {value where} {
-    if {![regexp {^[0-9]+$} $value] || [scan $value %d] < 1} {
-        error "$where: finger count '$value' is not a whole number of at least 1"
-    }
-    scan $value %d
 }
 
 proc all_groups {found path} {
@@ -149,417 +129,10 @@ set ports {CLK INP INN Q QB VDD VSS}
 
 # RULES
 
-set band 0.23           ;# guard ring width
-set well_gap 0.15       ;# p tap ring to n well
-set well_over 0.18      ;# n well beyond its tap ring
 set channel 0.55        ;# between the two columns of the input pair
 set wire 0.33           ;# crossing wires, as wide as a metal3 via landing
 set thin 0.20           ;# metal2 of the critical nets
 set balance 1.15        ;# dead end on dip, against the hop of din
-
-# gate contact centre from the diffusion edge, as in the kit's generator
-proc gate_to_contact {kind} {
-    expr {$kind eq "nfet" ? 0.275 : 0.32}
-}
-
-proc snapped {value} {
-    expr {round($value / 0.005) * 0.005}
-}
-
-# DRAWING
-
-set shapes [dict create]
-set side 1              ;# -1 while the left half is drawn
-
-proc shape {layer x1 y1 x2 y2} {
-    global shapes
-    dict lappend shapes $layer [list \
-        [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] \
-        [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]]
-}
-
-# The crossing metal xm is metal2 in the left half and metal3 in the right,
-# so that a net and its mirror image may cross the middle.
-proc layer_of {layer} {
-    global side
-    if {$layer eq "xm"} {
-        return [expr {$side < 0 ? "m2" : "m3"}]
-    }
-    return $layer
-}
-
-# u runs outwards from the middle of the cell
-proc put {layer u1 y1 u2 y2} {
-    global side
-    shape [layer_of $layer] [expr {$side * $u1}] $y1 [expr {$side * $u2}] $y2
-}
-
-proc at {layer u y half_u half_y} {
-    put $layer [expr {$u - $half_u}] [expr {$y - $half_y}] [expr {$u + $half_u}] [expr {$y + $half_y}]
-}
-
-# wires between centre points, with square ends
-proc hwire {layer u1 u2 y {width 0.14}} {
-    set h [expr {$width / 2}]
-    put $layer [expr {min($u1, $u2) - $h}] [expr {$y - $h}] [expr {max($u1, $u2) + $h}] [expr {$y + $h}]
-}
-
-proc vwire {layer u y1 y2 {width 0.14}} {
-    set h [expr {$width / 2}]
-    put $layer [expr {$u - $h}] [expr {min($y1, $y2) - $h}] [expr {$u + $h}] [expr {max($y1, $y2) + $h}]
-}
-
-proc um {value} {
-    format %.3fum [snapped $value]
-}
-
-proc set_box {x1 y1 x2 y2} {
-    box values [um $x1] [um $y1] [um $x2] [um $y2]
-}
-
-proc paint_all {} {
-    global shapes
-    # Contacts go last, so that no plain layer painted after them covers one.
-    foreach layer {nwell ndiff pdiff psd nsd poly li m1 m2 m3 pc ndc pdc psc nsc mcon via1 via2} {
-        if {![dict exists $shapes $layer]} continue
-        foreach rect [dict get $shapes $layer] {
-            set_box {*}$rect
-            paint $layer
-        }
-    }
-}
-
-# centred rectangle whose longer side runs along y, or along u when turned
-proc landing {layer u y short long turned} {
-    if {$turned} {
-        at $layer $u $y $long $short
-    } else {
-        at $layer $u $y $short $long
-    }
-}
-
-# contacts between two layers of li, m1, m2 and m3
-proc via {u y bottom top {turned 0}} {
-    set order {li m1 m2 m3}
-    set from [lsearch $order [layer_of $bottom]]
-    set to [lsearch $order [layer_of $top]]
-    if {$from <= 0 && $to >= 1} {
-        at mcon $u $y 0.085 0.085
-        landing m1 $u $y 0.115 0.145 $turned
-    }
-    if {$from <= 1 && $to >= 2} {
-        at via1 $u $y 0.13 0.13
-        landing m1 $u $y 0.13 0.16 $turned
-        landing m2 $u $y 0.13 0.16 $turned
-    }
-    if {$from <= 2 && $to >= 3} {
-        at via2 $u $y 0.14 0.14
-        landing m2 $u $y 0.14 0.185 $turned
-        at m3 $u $y 0.165 0.165
-    }
-}
-
-# contacts from local interconnect up to the given metal
-proc stack {u y top {turned 0}} {
-    via $u $y li $top $turned
-}
-
-# DEVICE CELLS
-
-set cells [dict create]
-
-# Contact columns carry local interconnect alone: metal1 over a whole column
-# would more than double its coupling to the neighbouring columns.
-# Magic names a generated device by a 30-bit hash of its parameters and
-# paints a device whose name collides into the earlier cell, so the earlier
-# cell is renamed out of the way first.
-proc device_cell {kind w l {cover 100}} {
-    global cells
-    set key "$kind $w $l $cover"
-    if {![dict exists $cells $key]} {
-        set device sky130_fd_pr__${kind}_01v8
-        set request [dict create w $w l $l nf 1 m 1 guard 0 topc 0 botc 0 \
-            viasrc 0 viadrn 0 viagate 0 diffcov $cover]
-        set hashed ${device}_[magic::get_gencell_hash [magic::gencell_defaults $device sky130 $request]]
-        dict for {other name} $cells {
-            if {$name eq $hashed} {
-                set renamed ${name}_[dict size $cells]
-                cellname rename $name $renamed
-                dict set cells $other $renamed
-            }
-        }
-        set name [magic::gencell_makecell sky130::$device {*}$request]
-        set made [cellname property $name parameters]
-        if {$name ne $hashed || [dict get $made w] != $w || [dict get $made l] != $l} {
-            error "the kit's generator drew $name for $kind w = $w um, l = $l um"
-        }
-        dict set cells $key $name
-    }
-    dict get $cells $key
-}
-
-# STRIPS
-
-# The kit's generator centres each finger on the cell origin, so a width or
-# length of an odd number of grid steps would come out one step larger.
-# Such a finger is drawn one step smaller and the step is painted beside it.
-proc even_steps {value} {
-    expr {floor($value / 0.01 + 1e-6) * 0.01}
-}
-
-# Finger k lies between columns k and k + 1.  A strip's own coordinates are
-# s along the row and v across it, towards the gate contacts.  It is placed
-# with column 0 at s0, columns running by dir (1 or -1), the cell middle at
-# v0 and the gate contacts on the side sense.  An upright strip has s along
-# u and v along y; a turned one has s along y and v along u.
-proc strip {sizes group columns gates} {
-    set size [dict get $sizes $group]
-    set w [dict get $size w]
-    set l [dict get $size l]
-    set cell_w [even_steps $w]
-    set cell_l [even_steps $l]
-    dict create kind [dict get $size kind] w $w l $l cell_w $cell_w cell_l $cell_l \
-        half [expr {$cell_w / 2}] edge [expr {$w - $cell_w / 2}] \
-        pitch [expr {$cell_l + 0.29}] columns $columns gates $gates \
-        s0 0 dir 1 v0 0 sense 1 turned 0 pads {} tie 1 reach {}
-}
-
-proc place {strip s0 dir v0 sense {turned 0}} {
-    dict set strip s0 $s0
-    dict set strip dir $dir
-    dict set strip v0 $v0
-    dict set strip sense $sense
-    dict set strip turned $turned
-    return $strip
-}
-
-proc column_s {strip k} {
-    expr {[dict get $strip s0] + [dict get $strip dir] * $k * [dict get $strip pitch]}
-}
-
-proc finger_s {strip k} {
-    expr {[dict get $strip s0] + [dict get $strip dir] * ($k + 0.5) * [dict get $strip pitch]}
-}
-
-# placed coordinate across the strip of a height v above its middle
-proc across {strip v} {
-    expr {[dict get $strip v0] + [dict get $strip sense] * $v}
-}
-
-proc gate_edge {strip} {
-    across $strip [dict get $strip edge]
-}
-
-proc back_edge {strip} {
-    across $strip [expr {-[dict get $strip half]}]
-}
-
-# default gate contact height
-proc pad_v {strip} {
-    expr {[dict get $strip edge] + [gate_to_contact [dict get $strip kind]]}
-}
-
-# contact on a column near the diffusion edge (towards 1 gate side, -1 back)
-proc column_v {strip towards} {
-    set half [dict get $strip half]
-    across $strip [expr {$towards * max(0, $half - 0.21)}]
-}
-
-# u and y of a point of the strip
-proc spot {strip s v} {
-    set a [across $strip $v]
-    if {[dict get $strip turned]} {
-        return [list $a $s]
-    }
-    list $s $a
-}
-
-proc local {strip layer s1 v1 s2 v2} {
-    lassign [spot $strip $s1 $v1] u1 y1
-    lassign [spot $strip $s2 $v2] u2 y2
-    put $layer $u1 $y1 $u2 $y2
-}
-
-proc local_at {strip layer s v half_s half_v} {
-    local $strip $layer [expr {$s - $half_s}] [expr {$v - $half_v}] [expr {$s + $half_s}] [expr {$v + $half_v}]
-}
-
-# Each run of fingers on one gate net gets one contact, at s and height v;
-# the poly bar across the run ends flush with its outer fingers.
-proc add_pad {strip net s {v {}}} {
-    if {$v eq {}} {
-        set v [pad_v $strip]
-    }
-    dict lappend strip pads [list $net $s $v]
-    return $strip
-}
-
-proc pad_spot {strip {index 0}} {
-    lassign [lindex [dict get $strip pads] $index] - s v
-    spot $strip $s $v
-}
-
-proc draw_strip {strip} {
-    global side
-    set kind [dict get $strip kind]
-    set l [dict get $strip l]
-    set cell_l [dict get $strip cell_l]
-    set half [dict get $strip half]
-    set edge [dict get $strip edge]
-    set gates [dict get $strip gates]
-    set right [expr {$l - $cell_l / 2}]
-    set reach [dict get $strip reach]
-    set cover [expr {[dict size $reach] ? 0 : 100}]
-    set cell [device_cell $kind [dict get $strip cell_w] $cell_l $cover]
-    set to_contact [gate_to_contact $kind]
-    set turned [dict get $strip turned]
-
-    # fingers
-    set k 0
-    foreach gate $gates {
-        set s [finger_s $strip $k]
-        lassign [spot $strip $s 0] u y
-        if {$turned} {
-            getcell $cell 90 child 0 0 parent [um [expr {$side * $u}]] [um $y]
-        } else {
-            getcell $cell child 0 0 parent [um [expr {$side * $u}]] [um $y]
-        }
-        if {$l > $cell_l} {
-            local $strip poly [expr {$s + $cell_l / 2}] [expr {-$half - 0.13}] [expr {$s + $right}] $half
-        }
-        if {$l > $cell_l || $edge > $half} {
-            local $strip poly [expr {$s - $cell_l / 2}] $half [expr {$s + $right}] [expr {$edge + 0.13}]
-        }
-        incr k
-    }
-    if {$edge > $half} {
-        set a [column_s $strip 0]
-        set b [column_s $strip [llength $gates]]
-        local $strip [expr {$kind eq "nfet" ? "ndiff" : "pdiff"}] \
-            [expr {min($a, $b) - 0.145}] $half [expr {max($a, $b) + 0.145}] $edge
-    }
-
-    # Columns on the nets in reach are contacted from the back edge over the
-    # given share of the width, which keeps their li off much of the
-    # neighbouring columns and gates; the outer columns of dummies carry no
-    # current and get a single contact.
-    if {[dict size $reach]} {
-        set contact [expr {$kind eq "nfet" ? "ndc" : "pdc"}]
-        set last [llength $gates]
-        set k 0
-        foreach net [dict get $strip columns] {
-            set s [column_s $strip $k]
-            set outer [expr {($k == 0 && [lindex $gates 0] eq "dummy") ||
-                ($k == $last && [lindex $gates end] eq "dummy")}]
-            if {$outer && $half >= 0.65} {
-                # the generator's middle contact reaches this one through the
-                # diffusion
-                set top [expr {-$half + 0.235}]
-            } elseif {$outer} {
-                set top -0.255
-            } elseif {[dict exists $reach $net]} {
-                set top [expr {max(0.085, -$half + [dict get $reach $net] * 2 * $half)}]
-            } else {
-                set top [expr {$half - 0.065}]
-            }
-            # clear of the generator's own contact in the middle
-            if {min($top, -0.255) + $half - 0.065 > 0.17 - 1e-6} {
-                local $strip $contact [expr {$s - 0.085}] [expr {-$half + 0.065}] [expr {$s + 0.085}] \
-                    [expr {min($top, -0.255)}]
-            }
-            if {$top >= 0.425} {
-                local $strip $contact [expr {$s - 0.085}] 0.255 [expr {$s + 0.085}] $top
-            }
-            local $strip li [expr {$s - 0.085}] [expr {-$half - 0.02}] [expr {$s + 0.085}] \
-                [expr {$outer && $half >= 0.65 ? $top + 0.08 : max($top + 0.08, 0.165)}]
-            incr k
-        }
-    }
-
-    # gate contacts
-    foreach pad [dict get $strip pads] {
-        lassign $pad net pad_s v
-        set lo $pad_s
-        set hi $pad_s
-        set k 0
-        foreach gate $gates {
-            set s [finger_s $strip $k]
-            if {$gate eq $net} {
-                local $strip poly [expr {$s - $cell_l / 2}] $half [expr {$s + $right}] $v
-                set lo [expr {min($lo, $s - $cell_l / 2)}]
-                set hi [expr {max($hi, $s + $right)}]
-            }
-            incr k
-        }
-        local $strip poly $lo [expr {$v - 0.165}] $hi [expr {$v + 0.165}]
-        local_at $strip poly $pad_s $v 0.135 0.165
-        local_at $strip pc $pad_s $v 0.085 0.085
-        local_at $strip li $pad_s $v 0.165 0.085
-        local_at $strip mcon $pad_s $v 0.085 0.085
-        local_at $strip m1 $pad_s $v 0.145 0.145
-    }
-
-    # Dummy gates are contacted on the back side and tied in li to their outer
-    # column, so that gate, drain and source share a net and LVS drops them.
-    if {[dict get $strip tie]} {
-        set k 0
-        foreach gate $gates {
-            if {$gate eq "dummy"} {
-                set s [finger_s $strip $k]
-                set outer [column_s $strip [expr {$k == 0 ? 0 : $k + 1}]]
-                set v [expr {-$half - $to_contact}]
-                local $strip poly [expr {$s - $cell_l / 2}] [expr {-$half}] [expr {$s + $right}] $v
-                local_at $strip poly $s $v 0.135 0.165
-                local_at $strip pc $s $v 0.085 0.085
-                local $strip li [expr {min($s - 0.165, $outer - 0.085)}] [expr {$v - 0.085}] \
-                    [expr {max($s + 0.165, $outer + 0.085)}] [expr {$v + 0.085}]
-                local $strip li [expr {$outer - 0.085}] [expr {$v - 0.085}] [expr {$outer + 0.085}] [expr {-$half}]
-            }
-            incr k
-        }
-    }
-}
-
-# li along a column from the diffusion middle out to a height v
-proc column_li {strip k v} {
-    set s [column_s $strip $k]
-    local $strip li [expr {$s - 0.085}] 0 [expr {$s + 0.085}] $v
-}
-
-# li along a column of an upright strip from the diffusion middle to y
-proc column_to {strip k y} {
-    set s [column_s $strip $k]
-    set v0 [dict get $strip v0]
-    put li [expr {$s - 0.085}] [expr {min($v0, $y)}] [expr {$s + 0.085}] [expr {max($v0, $y)}]
-}
-
-# GUARD RINGS
-
-# inner edges x1 y1 x2 y2, with bands of tap, li and metal1 outside them
-proc ring {tap contact x1 y1 x2 y2} {
-    global band
-    set a [expr {$x1 - $band}]
-    set b [expr {$y1 - $band}]
-    set c [expr {$x2 + $band}]
-    set d [expr {$y2 + $band}]
-    set middle [expr {$band / 2}]
-    foreach layer [list $tap li m1] {
-        shape $layer $a $b $c $y1
-        shape $layer $a $y2 $c $d
-        shape $layer $a $y1 $x1 $y2
-        shape $layer $x2 $y1 $c $y2
-    }
-    set bottom [expr {$y1 - $middle}]
-    set top [expr {$y2 + $middle}]
-    set left [expr {$x1 - $middle}]
-    set right [expr {$x2 + $middle}]
-    foreach layer [list $contact mcon] {
-        shape $layer [expr {$a + 0.12}] [expr {$bottom - 0.085}] [expr {$c - 0.12}] [expr {$bottom + 0.085}]
-        shape $layer [expr {$a + 0.12}] [expr {$top - 0.085}] [expr {$c - 0.12}] [expr {$top + 0.085}]
-        shape $layer [expr {$left - 0.085}] [expr {$y1 + 0.2}] [expr {$left + 0.085}] [expr {$y2 - 0.2}]
-        shape $layer [expr {$right - 0.085}] [expr {$y1 + 0.2}] [expr {$right + 0.085}] [expr {$y2 - 0.2}]
-    }
-}
 
 # FLOORPLAN
 # Bottom to top: the input crossing, the tail device, the input pair, the
@@ -885,326 +458,370 @@ proc pocket_box {strip} {
         [expr {max($a, $b) + 0.445}] [expr {$y + 0.35}]
 }
 
+# STEPS
+# Each step runs in the frame of build, so that the floorplan's figures stay
+# plain variables from one step to the next.
+
+proc place_tail {} {
+    uplevel 1 {
+        # TAIL
+        # With the pair in two columns its inputs cross below the tail device,
+        # unless a finger that tall would leave its middle beyond the latch-up
+        # reach of the ring below; then they cross above it.
+        set nf [dict get $sizes input nf]
+        set quad [expr {$nf % 4 == 0}]
+        set below [expr {$quad && 1.635 + [dict get $sizes tail w] / 2 < 14.5}]
+        set y_inputs 0.35
+        set y_inputs_up [expr {$y_inputs + 0.55}]
+        set y_clk [expr {$below ? $y_inputs_up + 0.46 : 0.35}]
+        set tail [axis_strip $sizes tail tail VSS CLK]
+        set tail [place $tail [dict get $tail s0] 1 [expr {$y_clk + [pad_v $tail]}] -1]
+        set tail_top [back_edge $tail]
+        lassign [reach $tail tail] tail_drains tail_reach
+
+        # Drains off the middle line widen the tail's drain bar, which then
+        # needs li spacing from the pair's outer columns.
+        set base [expr {$tail_top + ($tail_drains > 0 ? 0.17 : 0)}]
+        if {$quad && !$below} {
+            set y_inputs [expr {$tail_top + 0.35}]
+            set y_inputs_up [expr {$y_inputs + 0.55}]
+            set base [expr {$y_inputs_up + 0.3}]
+        }
+    }
+}
+
+proc place_pair {} {
+    uplevel 1 {
+        # INPUT PAIR
+        set n [expr {$quad ? $nf / 2 : $nf}]
+        set upper [strip $sizes input [pair_columns $n dip] [pair_gates $n INP]]
+        set lower [strip $sizes input [pair_columns $n din] [pair_gates $n INN]]
+        if {[dict get $sizes input w] >= 1.0} {
+            dict set upper reach {dip 0.5 tail 0.75}
+            dict set lower reach {din 0.5 tail 0.75}
+        }
+        set pitch [dict get $upper pitch]
+        set half_pair [dict get $upper half]
+        if {$quad} {
+            set y_middle [expr {$base + 0.445 + ($n + 1) * $pitch}]
+            set u_column [expr {$channel / 2 + $half_pair}]
+            set upper [place $upper $y_middle 1 $u_column 1 1]
+            set lower [place $lower $y_middle -1 $u_column 1 1]
+            set upper [add_pad $upper INP [expr {$y_middle + $n * $pitch / 2}]]
+            set lower [add_pad $lower INN [expr {$y_middle - $n * $pitch / 2}]]
+            set y_pair_top [column_s $upper [expr {$n + 1}]]
+            set pair_top [expr {$y_pair_top + 0.145}]
+            set u_side [expr {[lindex [pad_spot $upper] 0] + 0.45}]
+            set pair_reach [expr {$u_side + 0.115}]
+        } else {
+            # one upright row, contacts on top, drains and tail joined below
+            set y_middle 0
+            # Odd rows, and rows whose outer dummy contact lies over the tail's
+            # poly, stand higher.
+            set l [dict get $upper l]
+            set drop [expr {$n % 2 || $tail_reach + 0.065 > ($n + 0.5) * $pitch - max(0.135, $l / 2) ? 0.34 : 0}]
+            set u_c [expr {$n * $pitch / 2}]
+            set v_pad {}
+            if {$n == 1} {
+                # Lone fingers on the two nets meet at the middle: their contacts
+                # move out, and up clear of the dummies' poly ends.
+                set u_c [expr {$pitch / 2 + 0.06}]
+                set v_pad [expr {[dict get $upper edge] + 0.505}]
+            }
+            set upper [add_pad $upper INP $u_c $v_pad]
+            dict set upper drop $drop
+            set back [expr {$tail_top + 0.30 + 0.275 + $drop}]
+            set upper [place $upper 0 1 [expr {$back + $half_pair}] 1]
+            set y_pair_top 0
+            set pair_top [lindex [pad_spot $upper] 1]
+            set u_side 0
+            set pair_reach [expr {[column_s $upper [expr {$n + 1}]] + 0.145}]
+        }
+    }
+}
+
+proc place_pulldown {} {
+    uplevel 1 {
+        # PULLDOWN AND PRECHARGE
+        set a 0.34
+        set b [expr {$a + 0.46}]
+        set pull [strip $sizes pulldown {outp VSS} {dip}]
+        set pitch_pull [dict get $pull pitch]
+        set pull [add_pad $pull dip [expr {$a + $pitch_pull / 2}]]
+        set y_pull [expr {$pair_top + ($quad ? 0.45 : 0.55)}]
+        set pull [place $pull $a 1 [expr {$y_pull + [pad_v $pull]}] -1]
+        set precharge [strip $sizes precharge {dip VDD} {CLK}]
+        set well_left [expr {$a + $pitch_pull + 0.145 + 0.34}]
+        set u_precharge [expr {$well_left + $well_over + $band + 0.445}]
+        set p4 [dict get $precharge pitch]
+        set precharge [add_pad $precharge CLK [expr {$u_precharge + $p4 / 2}]]
+        set bottom [expr {max($pair_top + 0.34, $y_pull - 0.5) + $well_over + $band + 0.30}]
+        set precharge [place $precharge $u_precharge 1 [expr {$bottom + [dict get $precharge half]}] 1]
+        lassign [pocket_box $precharge] - - - pocket_top
+        set y_vss [expr {max($pocket_top + $band + $well_over + 0.2, [back_edge $pull] + 0.275)}]
+    }
+}
+
+proc place_latch_n {} {
+    uplevel 1 {
+        # LATCH N, OUTPUT INVERTER N
+        # Both stand on one line facing the pulldowns, so that Magic's n implant
+        # between the rows stays whole, and take their gate contacts on one line
+        # above the wider of them, clear of the other's diffusion contacts.
+        set latch_n [strip $sizes latch_n {outp VSS} {outn}]
+        set buffer_n [strip $sizes buffer_n {VSS sn} {outp}]
+        set y_back [expr {$y_vss + 0.275}]
+        set v_pad [expr {max([dict get $latch_n w], [dict get $buffer_n w]) + [gate_to_contact nfet]}]
+        set latch_n [add_pad $latch_n outn $b [expr {$v_pad - [dict get $latch_n half]}]]
+        set latch_n [place $latch_n $a 1 [expr {$y_back + [dict get $latch_n half]}] 1]
+        set latch_p [strip $sizes latch_p {outp lt} {outn}]
+        set lt_tail [axis_strip $sizes latch_tail lt VDD clkb]
+        lassign [reach $lt_tail lt] tail_drains tail_out
+        # The latch tail's drains join the lt bar on its back side, level with
+        # the VDD bar of the inverter p devices, and the sr_p set contact may
+        # have to sit on the set wire beside the inverter n device.
+        set u_buffer [expr {max($a + max([dict get $latch_n pitch], [dict get $latch_p pitch]) + 0.56,
+            $tail_drains + 0.34, $tail_out + 0.42 - [dict get $buffer_n pitch])}]
+        set u_gate [expr {$u_buffer - 0.03}]
+        set buffer_n [add_pad $buffer_n outp $u_gate [expr {$v_pad - [dict get $buffer_n half]}]]
+        set buffer_n [place $buffer_n $u_buffer 1 [expr {$y_back + [dict get $buffer_n half]}] 1]
+        set y_latch_gate [lindex [pad_spot $latch_n] 1]
+        set n_top [expr {max($y_latch_gate, [lindex [pad_spot $buffer_n] 1]) + 0.35}]
+    }
+}
+
+proc place_p_well {} {
+    uplevel 1 {
+        # P WELL
+        set well_bottom [expr {$n_top + $band + $well_gap}]
+        set y_pring [expr {$well_bottom + $well_over + $band}]
+        set buffer_p [strip $sizes buffer_p {VDD sn} {outp}]
+        set v_pad [expr {max([dict get $latch_p w], [dict get $buffer_p w]) + [gate_to_contact pfet]}]
+        set y_back [expr {$y_pring + 0.35 + $v_pad}]
+        set latch_p [add_pad $latch_p outn $b [expr {$v_pad - [dict get $latch_p half]}]]
+        set latch_p [place $latch_p $a 1 [expr {$y_back - [dict get $latch_p half]}] -1]
+        set buffer_p [add_pad $buffer_p outp $u_gate [expr {$v_pad - [dict get $buffer_p half]}]]
+        set buffer_p [place $buffer_p $u_buffer 1 [expr {$y_back - [dict get $buffer_p half]}] -1]
+        # A latch tail wider than the latch p pair below it would let Magic
+        # bridge the p implant between the two rows in pieces, which can leave
+        # gaps under the 0.38 um implant spacing; the rows then keep that
+        # spacing instead.
+        set lt_gap [expr {[dict get $sizes latch_tail nf] > 2 ? 0.32 : 0.275}]
+        set y_lt [expr {$y_back + $lt_gap}]
+    }
+}
+
+proc place_latch_tail {} {
+    uplevel 1 {
+        # LATCH TAIL, CLOCK INVERTER P
+        set lt_tail [place $lt_tail [dict get $lt_tail s0] 1 [expr {$y_lt + $lt_gap + [dict get $lt_tail half]}] 1]
+        set y_tail_gate [lindex [pad_spot $lt_tail] 1]
+        set u_set [column_s $buffer_n 1]
+        set u_clock [expr {$u_set + 0.45}]
+        set clock_p [strip $sizes clock_p {VDD clkb} {CLK}]
+        set clock_p [add_pad $clock_p CLK [expr {$u_clock - 0.02}]]
+        set clock_p [place $clock_p $u_clock 1 [expr {$y_lt + $lt_gap + [dict get $clock_p half]}] 1]
+        set y_clock [lindex [pad_spot $clock_p] 1]
+        set y_vdd [expr {max($y_tail_gate, $y_clock) + 0.34}]
+    }
+}
+
+proc place_sr_p {} {
+    uplevel 1 {
+        # SET-RESET LATCH P
+        # The set contact sits under the second finger, in the row of the latch
+        # tail's gate contact.  A latch tail that reaches it moves it out onto
+        # the set wire, and a row higher, clear of the tail's gate.
+        set sr_p [strip $sizes sr_p {Q VDD Q} {QB sn}]
+        set pitch_sr [dict get $sr_p pitch]
+        set sr_p [add_pad $sr_p QB $b [expr {[dict get $sr_p edge] + 0.505}]]
+        set u_sn [expr {$a + 1.5 * $pitch_sr}]
+        if {$tail_out + 0.42 > $u_sn} {
+            set u_sn $u_set
+            set y_vdd [expr {$y_vdd + 0.54}]
+        }
+        set sr_p [add_pad $sr_p sn $u_sn [expr {-[dict get $sr_p half] - 0.615}]]
+        set sr_p [place $sr_p $a 1 [expr {$y_vdd + 0.275 + [dict get $sr_p half]}] 1]
+        set p_top [expr {[lindex [pad_spot $sr_p] 1] + 0.35}]
+    }
+}
+
+proc place_second_n {} {
+    uplevel 1 {
+        # SECOND N REGION: set-reset latch n, clock inverter n
+        set well_top [expr {$p_top + $band + $well_over}]
+        set n2_bottom [expr {$well_top + $well_gap + $band}]
+        set sr_n [strip $sizes sr_n {Q qs VSS} {sn QB}]
+        set pitch_sr [dict get $sr_n pitch]
+        set sr_n [add_pad $sr_n QB $b [expr {[dict get $sr_n edge] + 0.505}]]
+        set sr_n [add_pad $sr_n sn [expr {$a + 0.5 * $pitch_sr}] [expr {-[dict get $sr_n half] - 0.275}]]
+        set sr_n [place $sr_n $a 1 [expr {$n2_bottom + 0.35 + [dict get $sr_n edge] + 0.505}] -1]
+        set clock_n [strip $sizes clock_n {VSS clkb} {CLK}]
+        set clock_n [add_pad $clock_n CLK [expr {$u_clock - 0.02}]]
+        set clock_n [place $clock_n $u_clock 1 [expr {$n2_bottom + 0.35 + [pad_v $clock_n]}] -1]
+        set n2_top [expr {max([lindex [pad_spot $sr_n 1] 1], [back_edge $clock_n]) + 0.35}]
+    }
+}
+
+proc measure_width {} {
+    uplevel 1 {
+        # WIDTH
+        lassign [pocket_box $precharge] - - x2
+        set u_strap [expr {max($x2 + $band / 2, $u_set + 0.40)}]
+        set u_clk [expr {max($pair_reach + 0.45, $u_strap + 0.40, [column_s $clock_p 1] + 0.85)}]
+        set u_ring [expr {max($u_clk + 0.30, $x2 + $band + $well_over + $well_gap)}]
+        foreach strip [list $tail $lt_tail $clock_p $clock_n] {
+            foreach k [list 0 [llength [dict get $strip gates]]] {
+                set u_ring [expr {max($u_ring, abs([column_s $strip $k]) + 0.445)}]
+            }
+        }
+    }
+}
+
+proc draw_halves {} {
+    uplevel 1 {
+        # HALVES
+        set y_exit $y_pull
+        set plan [dict create quad $quad upper $upper lower $lower y_middle $y_middle y_inputs $y_inputs y_inputs_up $y_inputs_up \
+            y_pair_top $y_pair_top tail_top $tail_top y_exit $y_exit u_side $u_side \
+            pull $pull latch_n $latch_n buffer_n $buffer_n latch_p $latch_p precharge $precharge \
+            buffer_p $buffer_p y_vss $y_vss y_lt $y_lt y_pring $y_pring u_precharge $u_precharge u_strap $u_strap u_clk $u_clk u_ring $u_ring \
+            y_clk $y_clk sr_p $sr_p sr_n $sr_n n_top $n_top n2_bottom $n2_bottom n2_top $n2_top]
+        foreach side {-1 1} {
+            half $plan
+        }
+        set side 1
+    }
+}
+
+proc draw_middle {} {
+    uplevel 1 {
+        # MIDDLE
+        draw_strip $tail
+        axis_wiring $tail tail [expr {-[dict get $tail half] - 0.19}] [expr {[dict get $tail v0] + 0.1}]
+
+        # A tail finger reaching past the latch-up reach of the ring below gets
+        # a substrate tap column at each end.
+        if {$tail_top > 14.5} {
+            set y1 [expr {[gate_edge $tail] + 0.3}]
+            foreach k [list 0 [llength [dict get $tail gates]]] sign {-1 1} {
+                set u [expr {[column_s $tail $k] + $sign * 0.56}]
+                put psd [expr {$u - 0.115}] $y1 [expr {$u + 0.115}] $tail_top
+                put psc [expr {$u - 0.085}] [expr {$y1 + 0.2}] [expr {$u + 0.085}] [expr {$tail_top - 0.2}]
+                put li [expr {$u - 0.085}] -0.1 [expr {$u + 0.085}] $tail_top
+            }
+        }
+        lassign [pad_spot $tail] u
+        via $u $y_clk m1 m2
+        hwire m2 [expr {-$u_clk}] [expr {max($u_clk, $u)}] $y_clk 0.26
+        if {!$quad} {
+            put li -0.085 $tail_top 0.085 [expr {[back_edge $upper] - 0.275 - [dict get $upper drop]}]
+        }
+        draw_strip $lt_tail
+        axis_wiring $lt_tail lt [expr {-[dict get $lt_tail half] - $lt_gap + 0.085}] [expr {$y_vdd - [dict get $lt_tail v0] + 0.085}]
+        put li [expr {-$u_ring}] [expr {$y_vdd - 0.085}] $u_ring [expr {$y_vdd + 0.085}]
+
+        # clock inverter, on the right
+        draw_strip $clock_p
+        draw_strip $clock_n
+        column_li $clock_p 0 [expr {-[dict get $clock_p half] - $lt_gap + 0.075}]
+        column_li $clock_n 0 [expr {[dict get $clock_n v0] - $n2_top - 0.1}]
+        lassign [pad_spot $clock_p] u y_clock_p
+        lassign [pad_spot $clock_n] - y_clock_n
+        via $u $y_clock_p m1 m3
+        via $u $y_clock_n m1 m3
+        vwire m3 $u $y_clock_p $y_clock_n 0.30
+        hwire m3 $u $u_clk $y_clock_p 0.30
+        via $u_clk $y_clock_p m2 m3
+        lassign [pad_spot $precharge] - y_precharge
+        vwire m2 $u_clk $y_precharge $y_clock_p 0.26
+        set u [column_s $clock_p 1]
+        set y_clkb [column_v $clock_p -1]
+        stack $u $y_clkb m3
+        stack $u [column_v $clock_n 1] m2
+        vwire m2 $u $y_clkb [column_v $clock_n 1] 0.26
+        lassign [pad_spot $lt_tail] u_tail_gate y_tail_pad
+        hwire m3 $u_tail_gate $u $y_clkb 0.30
+        # as wide as the via landing when that comes near the wire, to avoid a notch
+        vwire m3 $u_tail_gate $y_clkb $y_tail_pad [expr {$y_tail_pad - $y_clkb < 0.615 ? 0.33 : 0.30}]
+        via $u_tail_gate $y_tail_pad m1 m3
+    }
+}
+
+proc draw_rings {} {
+    uplevel 1 {
+        # GUARD RINGS
+        ring psd psc [expr {-$u_ring}] 0 $u_ring $n_top
+        ring nsd nsc [expr {-$u_ring}] $y_pring $u_ring $p_top
+        ring psd psc [expr {-$u_ring}] $n2_bottom $u_ring $n2_top
+        shape nwell [expr {-$u_ring - $band - $well_over}] $well_bottom \
+            [expr {$u_ring + $band + $well_over}] [expr {$p_top + $band + $well_over}]
+
+        paint_all
+    }
+}
+
+proc label_ports {} {
+    uplevel 1 {
+        # PORTS
+        set y_out [column_v $sr_p 1]
+        lassign [pad_spot $pull] u_pull y_pull
+        set labels [dict create \
+            CLK [list m2 [expr {-$u_clk}] $y_clk] \
+            Q [list m2 [expr {-$a}] $y_out] \
+            QB [list m2 $a $y_out] \
+            VDD [list m1 [expr {-$u_ring - $band / 2}] [expr {$p_top - 0.3}]] \
+            VSS [list m1 [expr {-$u_ring - $band / 2}] 0.3] \
+            dip [list m1 [expr {-$u_pull}] $y_pull] \
+            din [list m1 $u_pull $y_pull] \
+            outp [list m2 [expr {-$a}] [expr {$n_top - 0.3}]] \
+            outn [list m2 $a [expr {$n_top - 0.3}]]]
+        if {$quad} {
+            dict set labels INP [list m2 [expr {-$u_side}] $y_inputs]
+            dict set labels INN [list m3 $u_side $y_inputs]
+        } else {
+            lassign [pad_spot $upper] u y
+            dict set labels INP [list m1 [expr {-$u}] $y]
+            dict set labels INN [list m1 $u $y]
+        }
+        set index 1
+        foreach port $ports {
+            label_port $port {*}[dict get $labels $port] $index
+            incr index
+        }
+
+        # probed nets
+        # The benches reach these nets by name, which needs a label in the top cell.
+        foreach net {dip din outp outn} {
+            label_net $net {*}[dict get $labels $net]
+        }
+    }
+}
+
 # MAIN
 
 proc build {} {
     global env ports side band well_gap well_over channel wire
 
-    foreach name {SIZES LIMITS GDS} {
-        if {![info exists env($name)]} {
-            error "environment variable $name is not set"
-        }
-    }
-    set top comparator
-    if {[info exists env(CELL)]} {
-        set top $env(CELL)
-    }
-    if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $top]} {
-        error "cell name '$top' must be a letter followed by letters, digits and underscores"
-    }
+    require_env {SIZES LIMITS GDS}
+    set top [cell_name comparator]
     set sizes [read_sizes $env(SIZES) [read_limits $env(LIMITS)]]
+    start_cell $top
 
-    drc off
-    snap internal
-    cellname create $top
-    load $top
-
-    # TAIL
-    # With the pair in two columns its inputs cross below the tail device,
-    # unless a finger that tall would leave its middle beyond the latch-up
-    # reach of the ring below; then they cross above it.
-    set nf [dict get $sizes input nf]
-    set quad [expr {$nf % 4 == 0}]
-    set below [expr {$quad && 1.635 + [dict get $sizes tail w] / 2 < 14.5}]
-    set y_inputs 0.35
-    set y_inputs_up [expr {$y_inputs + 0.55}]
-    set y_clk [expr {$below ? $y_inputs_up + 0.46 : 0.35}]
-    set tail [axis_strip $sizes tail tail VSS CLK]
-    set tail [place $tail [dict get $tail s0] 1 [expr {$y_clk + [pad_v $tail]}] -1]
-    set tail_top [back_edge $tail]
-    lassign [reach $tail tail] tail_drains tail_reach
-
-    # Drains off the middle line widen the tail's drain bar, which then
-    # needs li spacing from the pair's outer columns.
-    set base [expr {$tail_top + ($tail_drains > 0 ? 0.17 : 0)}]
-    if {$quad && !$below} {
-        set y_inputs [expr {$tail_top + 0.35}]
-        set y_inputs_up [expr {$y_inputs + 0.55}]
-        set base [expr {$y_inputs_up + 0.3}]
-    }
-
-    # INPUT PAIR
-    set n [expr {$quad ? $nf / 2 : $nf}]
-    set upper [strip $sizes input [pair_columns $n dip] [pair_gates $n INP]]
-    set lower [strip $sizes input [pair_columns $n din] [pair_gates $n INN]]
-    if {[dict get $sizes input w] >= 1.0} {
-        dict set upper reach {dip 0.5 tail 0.75}
-        dict set lower reach {din 0.5 tail 0.75}
-    }
-    set pitch [dict get $upper pitch]
-    set half_pair [dict get $upper half]
-    if {$quad} {
-        set y_middle [expr {$base + 0.445 + ($n + 1) * $pitch}]
-        set u_column [expr {$channel / 2 + $half_pair}]
-        set upper [place $upper $y_middle 1 $u_column 1 1]
-        set lower [place $lower $y_middle -1 $u_column 1 1]
-        set upper [add_pad $upper INP [expr {$y_middle + $n * $pitch / 2}]]
-        set lower [add_pad $lower INN [expr {$y_middle - $n * $pitch / 2}]]
-        set y_pair_top [column_s $upper [expr {$n + 1}]]
-        set pair_top [expr {$y_pair_top + 0.145}]
-        set u_side [expr {[lindex [pad_spot $upper] 0] + 0.45}]
-        set pair_reach [expr {$u_side + 0.115}]
-    } else {
-        # one upright row, contacts on top, drains and tail joined below
-        set y_middle 0
-        # Odd rows, and rows whose outer dummy contact lies over the tail's
-        # poly, stand higher.
-        set l [dict get $upper l]
-        set drop [expr {$n % 2 || $tail_reach + 0.065 > ($n + 0.5) * $pitch - max(0.135, $l / 2) ? 0.34 : 0}]
-        set u_c [expr {$n * $pitch / 2}]
-        set v_pad {}
-        if {$n == 1} {
-            # Lone fingers on the two nets meet at the middle: their contacts
-            # move out, and up clear of the dummies' poly ends.
-            set u_c [expr {$pitch / 2 + 0.06}]
-            set v_pad [expr {[dict get $upper edge] + 0.505}]
-        }
-        set upper [add_pad $upper INP $u_c $v_pad]
-        dict set upper drop $drop
-        set back [expr {$tail_top + 0.30 + 0.275 + $drop}]
-        set upper [place $upper 0 1 [expr {$back + $half_pair}] 1]
-        set y_pair_top 0
-        set pair_top [lindex [pad_spot $upper] 1]
-        set u_side 0
-        set pair_reach [expr {[column_s $upper [expr {$n + 1}]] + 0.145}]
-    }
-
-    # PULLDOWN AND PRECHARGE
-    set a 0.34
-    set b [expr {$a + 0.46}]
-    set pull [strip $sizes pulldown {outp VSS} {dip}]
-    set pitch_pull [dict get $pull pitch]
-    set pull [add_pad $pull dip [expr {$a + $pitch_pull / 2}]]
-    set y_pull [expr {$pair_top + ($quad ? 0.45 : 0.55)}]
-    set pull [place $pull $a 1 [expr {$y_pull + [pad_v $pull]}] -1]
-    set precharge [strip $sizes precharge {dip VDD} {CLK}]
-    set well_left [expr {$a + $pitch_pull + 0.145 + 0.34}]
-    set u_precharge [expr {$well_left + $well_over + $band + 0.445}]
-    set p4 [dict get $precharge pitch]
-    set precharge [add_pad $precharge CLK [expr {$u_precharge + $p4 / 2}]]
-    set bottom [expr {max($pair_top + 0.34, $y_pull - 0.5) + $well_over + $band + 0.30}]
-    set precharge [place $precharge $u_precharge 1 [expr {$bottom + [dict get $precharge half]}] 1]
-    lassign [pocket_box $precharge] - - - pocket_top
-    set y_vss [expr {max($pocket_top + $band + $well_over + 0.2, [back_edge $pull] + 0.275)}]
-
-    # LATCH N, OUTPUT INVERTER N
-    # Both stand on one line facing the pulldowns, so that Magic's n implant
-    # between the rows stays whole, and take their gate contacts on one line
-    # above the wider of them, clear of the other's diffusion contacts.
-    set latch_n [strip $sizes latch_n {outp VSS} {outn}]
-    set buffer_n [strip $sizes buffer_n {VSS sn} {outp}]
-    set y_back [expr {$y_vss + 0.275}]
-    set v_pad [expr {max([dict get $latch_n w], [dict get $buffer_n w]) + [gate_to_contact nfet]}]
-    set latch_n [add_pad $latch_n outn $b [expr {$v_pad - [dict get $latch_n half]}]]
-    set latch_n [place $latch_n $a 1 [expr {$y_back + [dict get $latch_n half]}] 1]
-    set latch_p [strip $sizes latch_p {outp lt} {outn}]
-    set lt_tail [axis_strip $sizes latch_tail lt VDD clkb]
-    lassign [reach $lt_tail lt] tail_drains tail_out
-    # The latch tail's drains join the lt bar on its back side, level with
-    # the VDD bar of the inverter p devices, and the sr_p set contact may
-    # have to sit on the set wire beside the inverter n device.
-    set u_buffer [expr {max($a + max([dict get $latch_n pitch], [dict get $latch_p pitch]) + 0.56,
-        $tail_drains + 0.34, $tail_out + 0.42 - [dict get $buffer_n pitch])}]
-    set u_gate [expr {$u_buffer - 0.03}]
-    set buffer_n [add_pad $buffer_n outp $u_gate [expr {$v_pad - [dict get $buffer_n half]}]]
-    set buffer_n [place $buffer_n $u_buffer 1 [expr {$y_back + [dict get $buffer_n half]}] 1]
-    set y_latch_gate [lindex [pad_spot $latch_n] 1]
-    set n_top [expr {max($y_latch_gate, [lindex [pad_spot $buffer_n] 1]) + 0.35}]
-
-    # P WELL
-    set well_bottom [expr {$n_top + $band + $well_gap}]
-    set y_pring [expr {$well_bottom + $well_over + $band}]
-    set buffer_p [strip $sizes buffer_p {VDD sn} {outp}]
-    set v_pad [expr {max([dict get $latch_p w], [dict get $buffer_p w]) + [gate_to_contact pfet]}]
-    set y_back [expr {$y_pring + 0.35 + $v_pad}]
-    set latch_p [add_pad $latch_p outn $b [expr {$v_pad - [dict get $latch_p half]}]]
-    set latch_p [place $latch_p $a 1 [expr {$y_back - [dict get $latch_p half]}] -1]
-    set buffer_p [add_pad $buffer_p outp $u_gate [expr {$v_pad - [dict get $buffer_p half]}]]
-    set buffer_p [place $buffer_p $u_buffer 1 [expr {$y_back - [dict get $buffer_p half]}] -1]
-    # A latch tail wider than the latch p pair below it would let Magic
-    # bridge the p implant between the two rows in pieces, which can leave
-    # gaps under the 0.38 um implant spacing; the rows then keep that
-    # spacing instead.
-    set lt_gap [expr {[dict get $sizes latch_tail nf] > 2 ? 0.32 : 0.275}]
-    set y_lt [expr {$y_back + $lt_gap}]
-
-    # LATCH TAIL, CLOCK INVERTER P
-    set lt_tail [place $lt_tail [dict get $lt_tail s0] 1 [expr {$y_lt + $lt_gap + [dict get $lt_tail half]}] 1]
-    set y_tail_gate [lindex [pad_spot $lt_tail] 1]
-    set u_set [column_s $buffer_n 1]
-    set u_clock [expr {$u_set + 0.45}]
-    set clock_p [strip $sizes clock_p {VDD clkb} {CLK}]
-    set clock_p [add_pad $clock_p CLK [expr {$u_clock - 0.02}]]
-    set clock_p [place $clock_p $u_clock 1 [expr {$y_lt + $lt_gap + [dict get $clock_p half]}] 1]
-    set y_clock [lindex [pad_spot $clock_p] 1]
-    set y_vdd [expr {max($y_tail_gate, $y_clock) + 0.34}]
-
-    # SET-RESET LATCH P
-    # The set contact sits under the second finger, in the row of the latch
-    # tail's gate contact.  A latch tail that reaches it moves it out onto
-    # the set wire, and a row higher, clear of the tail's gate.
-    set sr_p [strip $sizes sr_p {Q VDD Q} {QB sn}]
-    set pitch_sr [dict get $sr_p pitch]
-    set sr_p [add_pad $sr_p QB $b [expr {[dict get $sr_p edge] + 0.505}]]
-    set u_sn [expr {$a + 1.5 * $pitch_sr}]
-    if {$tail_out + 0.42 > $u_sn} {
-        set u_sn $u_set
-        set y_vdd [expr {$y_vdd + 0.54}]
-    }
-    set sr_p [add_pad $sr_p sn $u_sn [expr {-[dict get $sr_p half] - 0.615}]]
-    set sr_p [place $sr_p $a 1 [expr {$y_vdd + 0.275 + [dict get $sr_p half]}] 1]
-    set p_top [expr {[lindex [pad_spot $sr_p] 1] + 0.35}]
-
-    # SECOND N REGION: set-reset latch n, clock inverter n
-    set well_top [expr {$p_top + $band + $well_over}]
-    set n2_bottom [expr {$well_top + $well_gap + $band}]
-    set sr_n [strip $sizes sr_n {Q qs VSS} {sn QB}]
-    set pitch_sr [dict get $sr_n pitch]
-    set sr_n [add_pad $sr_n QB $b [expr {[dict get $sr_n edge] + 0.505}]]
-    set sr_n [add_pad $sr_n sn [expr {$a + 0.5 * $pitch_sr}] [expr {-[dict get $sr_n half] - 0.275}]]
-    set sr_n [place $sr_n $a 1 [expr {$n2_bottom + 0.35 + [dict get $sr_n edge] + 0.505}] -1]
-    set clock_n [strip $sizes clock_n {VSS clkb} {CLK}]
-    set clock_n [add_pad $clock_n CLK [expr {$u_clock - 0.02}]]
-    set clock_n [place $clock_n $u_clock 1 [expr {$n2_bottom + 0.35 + [pad_v $clock_n]}] -1]
-    set n2_top [expr {max([lindex [pad_spot $sr_n 1] 1], [back_edge $clock_n]) + 0.35}]
-
-    # WIDTH
-    lassign [pocket_box $precharge] - - x2
-    set u_strap [expr {max($x2 + $band / 2, $u_set + 0.40)}]
-    set u_clk [expr {max($pair_reach + 0.45, $u_strap + 0.40, [column_s $clock_p 1] + 0.85)}]
-    set u_ring [expr {max($u_clk + 0.30, $x2 + $band + $well_over + $well_gap)}]
-    foreach strip [list $tail $lt_tail $clock_p $clock_n] {
-        foreach k [list 0 [llength [dict get $strip gates]]] {
-            set u_ring [expr {max($u_ring, abs([column_s $strip $k]) + 0.445)}]
-        }
-    }
-
-    # HALVES
-    set y_exit $y_pull
-    set plan [dict create quad $quad upper $upper lower $lower y_middle $y_middle y_inputs $y_inputs y_inputs_up $y_inputs_up \
-        y_pair_top $y_pair_top tail_top $tail_top y_exit $y_exit u_side $u_side \
-        pull $pull latch_n $latch_n buffer_n $buffer_n latch_p $latch_p precharge $precharge \
-        buffer_p $buffer_p y_vss $y_vss y_lt $y_lt y_pring $y_pring u_precharge $u_precharge u_strap $u_strap u_clk $u_clk u_ring $u_ring \
-        y_clk $y_clk sr_p $sr_p sr_n $sr_n n_top $n_top n2_bottom $n2_bottom n2_top $n2_top]
-    foreach side {-1 1} {
-        half $plan
-    }
-    set side 1
-
-    # MIDDLE
-    draw_strip $tail
-    axis_wiring $tail tail [expr {-[dict get $tail half] - 0.19}] [expr {[dict get $tail v0] + 0.1}]
-
-    # A tail finger reaching past the latch-up reach of the ring below gets
-    # a substrate tap column at each end.
-    if {$tail_top > 14.5} {
-        set y1 [expr {[gate_edge $tail] + 0.3}]
-        foreach k [list 0 [llength [dict get $tail gates]]] sign {-1 1} {
-            set u [expr {[column_s $tail $k] + $sign * 0.56}]
-            put psd [expr {$u - 0.115}] $y1 [expr {$u + 0.115}] $tail_top
-            put psc [expr {$u - 0.085}] [expr {$y1 + 0.2}] [expr {$u + 0.085}] [expr {$tail_top - 0.2}]
-            put li [expr {$u - 0.085}] -0.1 [expr {$u + 0.085}] $tail_top
-        }
-    }
-    lassign [pad_spot $tail] u
-    via $u $y_clk m1 m2
-    hwire m2 [expr {-$u_clk}] [expr {max($u_clk, $u)}] $y_clk 0.26
-    if {!$quad} {
-        put li -0.085 $tail_top 0.085 [expr {[back_edge $upper] - 0.275 - [dict get $upper drop]}]
-    }
-    draw_strip $lt_tail
-    axis_wiring $lt_tail lt [expr {-[dict get $lt_tail half] - $lt_gap + 0.085}] [expr {$y_vdd - [dict get $lt_tail v0] + 0.085}]
-    put li [expr {-$u_ring}] [expr {$y_vdd - 0.085}] $u_ring [expr {$y_vdd + 0.085}]
-
-    # clock inverter, on the right
-    draw_strip $clock_p
-    draw_strip $clock_n
-    column_li $clock_p 0 [expr {-[dict get $clock_p half] - $lt_gap + 0.075}]
-    column_li $clock_n 0 [expr {[dict get $clock_n v0] - $n2_top - 0.1}]
-    lassign [pad_spot $clock_p] u y_clock_p
-    lassign [pad_spot $clock_n] - y_clock_n
-    via $u $y_clock_p m1 m3
-    via $u $y_clock_n m1 m3
-    vwire m3 $u $y_clock_p $y_clock_n 0.30
-    hwire m3 $u $u_clk $y_clock_p 0.30
-    via $u_clk $y_clock_p m2 m3
-    lassign [pad_spot $precharge] - y_precharge
-    vwire m2 $u_clk $y_precharge $y_clock_p 0.26
-    set u [column_s $clock_p 1]
-    set y_clkb [column_v $clock_p -1]
-    stack $u $y_clkb m3
-    stack $u [column_v $clock_n 1] m2
-    vwire m2 $u $y_clkb [column_v $clock_n 1] 0.26
-    lassign [pad_spot $lt_tail] u_tail_gate y_tail_pad
-    hwire m3 $u_tail_gate $u $y_clkb 0.30
-    # as wide as the via landing when that comes near the wire, to avoid a notch
-    vwire m3 $u_tail_gate $y_clkb $y_tail_pad [expr {$y_tail_pad - $y_clkb < 0.615 ? 0.33 : 0.30}]
-    via $u_tail_gate $y_tail_pad m1 m3
-
-    # GUARD RINGS
-    ring psd psc [expr {-$u_ring}] 0 $u_ring $n_top
-    ring nsd nsc [expr {-$u_ring}] $y_pring $u_ring $p_top
-    ring psd psc [expr {-$u_ring}] $n2_bottom $u_ring $n2_top
-    shape nwell [expr {-$u_ring - $band - $well_over}] $well_bottom \
-        [expr {$u_ring + $band + $well_over}] [expr {$p_top + $band + $well_over}]
-
-    paint_all
-
-    # PORTS
-    set y_out [column_v $sr_p 1]
-    lassign [pad_spot $pull] u_pull y_pull
-    set labels [dict create \
-        CLK [list m2 [expr {-$u_clk}] $y_clk] \
-        Q [list m2 [expr {-$a}] $y_out] \
-        QB [list m2 $a $y_out] \
-        VDD [list m1 [expr {-$u_ring - $band / 2}] [expr {$p_top - 0.3}]] \
-        VSS [list m1 [expr {-$u_ring - $band / 2}] 0.3] \
-        dip [list m1 [expr {-$u_pull}] $y_pull] \
-        din [list m1 $u_pull $y_pull] \
-        outp [list m2 [expr {-$a}] [expr {$n_top - 0.3}]] \
-        outn [list m2 $a [expr {$n_top - 0.3}]]]
-    if {$quad} {
-        dict set labels INP [list m2 [expr {-$u_side}] $y_inputs]
-        dict set labels INN [list m3 $u_side $y_inputs]
-    } else {
-        lassign [pad_spot $upper] u y
-        dict set labels INP [list m1 [expr {-$u}] $y]
-        dict set labels INN [list m1 $u $y]
-    }
-    set index 1
-    foreach port $ports {
-        lassign [dict get $labels $port] layer x y
-        set_box [expr {$x - 0.05}] [expr {$y - 0.05}] [expr {$x + 0.05}] [expr {$y + 0.05}]
-        label $port c [dict get {m1 metal1 m2 metal2 m3 metal3} $layer]
-        port make $index
-        incr index
-    }
-
-    # probed nets
-    # The benches reach these nets by name, which needs a label in the top cell.
-    foreach net {dip din outp outn} {
-        lassign [dict get $labels $net] layer x y
-        set_box [expr {$x - 0.05}] [expr {$y - 0.05}] [expr {$x + 0.05}] [expr {$y + 0.05}]
-        label $net c [dict get {m1 metal1 m2 metal2 m3 metal3} $layer]
-    }
-
-    # size and output
-    select top cell
-    lassign [box values] x1 y1 x2 y2
-    set width [expr {($x2 - $x1) * 0.005}]
-    set height [expr {($y2 - $y1) * 0.005}]
-    puts [format "$top: %.3f x %.3f um, %.2f um2" $width $height [expr {$width * $height}]]
-    gds write $env(GDS)
+    place_tail
+    place_pair
+    place_pulldown
+    place_latch_n
+    place_p_well
+    place_latch_tail
+    place_sr_p
+    place_second_n
+    measure_width
+    draw_halves
+    draw_middle
+    draw_rings
+    label_ports
+    write_cell $top $env(GDS)
 }
 
 if {[catch build message]} {
