@@ -20,7 +20,7 @@ LIMITS := cells/comparator.limits
 BOUNDARIES := $(patsubst tests/cases/sizes/boundary_%.sizes,comparator_%,$(wildcard tests/cases/sizes/boundary_*.sizes))
 
 # NETLISTS
-netlists: cells/comparator.spice $(BOUNDARIES:%=build/spice/%.spice)
+netlists: cells/comparator.spice $(BOUNDARIES:%=build/spice/%.spice) cells/bootstrap.spice
 
 # The netlister needs only the standard library, so a fault copy can rebuild
 # without the virtual environment.
@@ -30,8 +30,13 @@ cells/comparator.spice: cells/comparator.sizes $(LIMITS) segment_sizer/comparato
 build/spice/comparator_%.spice: tests/cases/sizes/boundary_%.sizes $(LIMITS) segment_sizer/comparator.py
 	$(PYTHON) -m segment_sizer.cli netlist comparator --sizes $< --limits $(LIMITS) --name comparator_$* --out $@
 
+# The size table comes from `segment-sizer size bootstrap`, which runs ngspice,
+# so it is committed and only the netlist is made here.
+cells/bootstrap.spice: cells/bootstrap.sizes segment_sizer/bootstrap.py
+	$(PYTHON) -m segment_sizer.cli netlist bootstrap --sizes $< --out $@
+
 # LAYOUTS
-layouts: build/gds/comparator.gds $(BOUNDARIES:%=build/gds/%.gds)
+layouts: build/gds/comparator.gds $(BOUNDARIES:%=build/gds/%.gds) build/gds/bootstrap.gds
 
 # $(call draw,CELL) draws the size table $< as the top cell CELL
 define draw
@@ -47,6 +52,13 @@ build/gds/comparator.gds: cells/comparator.sizes layout/comparator.tcl layout/co
 
 build/gds/comparator_%.gds: tests/cases/sizes/boundary_%.sizes layout/comparator.tcl layout/common.tcl $(LIMITS)
 	$(call draw,comparator_$*)
+
+build/gds/bootstrap.gds: cells/bootstrap.sizes layout/bootstrap.tcl layout/common.tcl
+	mkdir -p build/gds build/magic/bootstrap
+	rm -f $@
+	cd build/magic/bootstrap && SIZES=$(CURDIR)/$< GDS=$(CURDIR)/$@ \
+		$(MAGIC) $(CURDIR)/layout/bootstrap.tcl > magic.log 2>&1 || { tail -n 30 magic.log; exit 1; }
+	test -s $@
 
 # CHECKS
 check: all test signoff

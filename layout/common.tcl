@@ -91,7 +91,7 @@ proc set_box {x1 y1 x2 y2} {
 proc paint_all {} {
     global shapes
     # Contacts go last, so that no plain layer painted after them covers one.
-    foreach layer {nwell ndiff pdiff psd nsd poly li m1 m2 m3 pc ndc pdc psc nsc mcon via1 via2} {
+    foreach layer {dnwell nwell ndiff pdiff psd nsd poly li m1 m2 m3 m4 pc ndc pdc psc nsc mcon via1 via2 via3} {
         if {![dict exists $shapes $layer]} continue
         foreach rect [dict get $shapes $layer] {
             set_box {*}$rect
@@ -429,6 +429,18 @@ proc ring {tap contact x1 y1 x2 y2} {
         shape $layer [expr {$a + 0.12}] [expr {$top - 0.085}] [expr {$c - 0.12}] [expr {$top + 0.085}]
         shape $layer [expr {$left - 0.085}] [expr {$y1 + 0.2}] [expr {$left + 0.085}] [expr {$y2 - 0.2}]
         shape $layer [expr {$right - 0.085}] [expr {$y1 + 0.2}] [expr {$right + 0.085}] [expr {$y2 - 0.2}]
+    }
+}
+
+# straight tap band x1 y1 x2 y2, contacted along its middle, with li and
+# metal1 over it
+proc band {tap contact x1 y1 x2 y2} {
+    set middle [expr {($y1 + $y2) / 2}]
+    foreach layer [list $tap li m1] {
+        shape $layer $x1 $y1 $x2 $y2
+    }
+    foreach layer [list $contact mcon] {
+        shape $layer [expr {$x1 + 0.12}] [expr {$middle - 0.085}] [expr {$x2 - 0.12}] [expr {$middle + 0.085}]
     }
 }
 
