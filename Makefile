@@ -3,9 +3,12 @@ VENV := .venv
 VENV_PYTHON := $(VENV)/bin/python
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlists layouts check test signoff characterise clean
+DAC_CELLS := cdac5 cdac6 cdac7 cdac8
+DAC_SOURCES := $(wildcard segment_sizer/dac/*.py) segment_sizer/kit.py segment_sizer/equations/sampling.py segment_sizer/equations/kitdata.py
 
-all: $(VENV)/done netlists layouts
+.PHONY: all netlists layouts views check test signoff characterise clean
+
+all: $(VENV)/done netlists layouts views
 
 $(VENV)/done: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -20,7 +23,7 @@ LIMITS := cells/comparator.limits
 BOUNDARIES := $(patsubst tests/cases/sizes/boundary_%.sizes,comparator_%,$(wildcard tests/cases/sizes/boundary_*.sizes))
 
 # NETLISTS
-netlists: cells/comparator.spice $(BOUNDARIES:%=build/spice/%.spice) cells/bootstrap.spice
+netlists: cells/comparator.spice $(BOUNDARIES:%=build/spice/%.spice) $(DAC_CELLS:%=build/dac/%.spice) cells/bootstrap.spice
 
 # The netlister needs only the standard library, so a fault copy can rebuild
 # without the virtual environment.
@@ -35,8 +38,20 @@ build/spice/comparator_%.spice: tests/cases/sizes/boundary_%.sizes $(LIMITS) seg
 cells/bootstrap.spice: cells/bootstrap.sizes segment_sizer/bootstrap.py
 	$(PYTHON) -m segment_sizer.cli netlist bootstrap --sizes $< --out $@
 
+# The compiler writes the netlist, GDS and LEF of one size together. It runs as a
+# module from the project's root so that a patched copy runs its own sources.
+build/dac/cdac%.spice: $(DAC_SOURCES) $(VENV)/done
+	$(VENV_PYTHON) -m segment_sizer.cli dac --bits $* --out-dir build/dac
+
+build/dac/cdac%.gds build/dac/cdac%.lef: build/dac/cdac%.spice
+	test -s $@
+
 # LAYOUTS
-layouts: build/gds/comparator.gds $(BOUNDARIES:%=build/gds/%.gds) build/gds/bootstrap.gds
+layouts: build/gds/comparator.gds $(BOUNDARIES:%=build/gds/%.gds) $(DAC_CELLS:%=build/gds/%.gds) build/gds/bootstrap.gds
+
+build/gds/cdac%.gds: build/dac/cdac%.gds
+	mkdir -p build/gds
+	cp $< $@
 
 # $(call draw,CELL) draws the size table $< as the top cell CELL
 define draw
@@ -60,6 +75,13 @@ build/gds/bootstrap.gds: cells/bootstrap.sizes layout/bootstrap.tcl layout/commo
 		$(MAGIC) $(CURDIR)/layout/bootstrap.tcl > magic.log 2>&1 || { tail -n 30 magic.log; exit 1; }
 	test -s $@
 
+# VIEWS
+views: $(DAC_CELLS:%=build/lef/%.lef)
+
+build/lef/cdac%.lef: build/dac/cdac%.lef
+	mkdir -p build/lef
+	cp $< $@
+
 # CHECKS
 check: all test signoff
 
@@ -72,7 +94,8 @@ signoff: all
 # CHARACTERISATION
 # Long runs outside CI, on the netlist that signoff extracts; their figures go into doc/.
 characterise: all
-	signoff extract signoff/sar7.toml comparator
+	signoff extract signoff/sar7.toml comparator $(DAC_CELLS)
+	$(VENV_PYTHON) -m segment_sizer.dac.proof $(DAC_CELLS:cdac%=--bits %) --folder build/characterise/dac_proof --pending signoff/pending
 	$(VENV_PYTHON) -m segment_sizer.analysis.decision --corner tt --folder build/characterise/decision_tt
 
 clean:

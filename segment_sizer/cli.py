@@ -65,6 +65,20 @@ def _size(arguments):
     print("\n".join(heading))
 
 
+def _dac(arguments):
+    # The comparator's netlister runs on the bare interpreter, so the compiler's packages load only here.
+    from .dac import compiler, plan
+
+    command = f"segment-sizer dac --bits {arguments.bits} --kit {arguments.kit}"
+    try:
+        chosen = compiler.compile_array(arguments.bits, arguments.kit, arguments.out_dir, command)
+    except plan.PlanError as error:
+        print(f"segment-sizer: {error}", file=sys.stderr)
+        return 1
+    print(f"cdac{chosen.bits}: {chosen.msb_bits} + {chosen.lsb_bits} bits, unit {chosen.unit:g} um, "
+          f"bridge {chosen.bridge_capacitance / chosen.unit_capacitance:.3f} units, gain {chosen.gain:.4f}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="segment-sizer")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -89,13 +103,18 @@ def main(argv=None):
     size.add_argument("--folder", default="build/sizing/bootstrap")
     size.set_defaults(run=_size)
 
+    dac = commands.add_parser("dac", help="compile a capacitor DAC: netlist, GDS and LEF")
+    dac.add_argument("--bits", type=int, required=True)
+    dac.add_argument("--kit", default="sky130")
+    dac.add_argument("--out-dir", default="build/dac")
+    dac.set_defaults(run=_dac)
+
     arguments = parser.parse_args(argv)
     try:
-        arguments.run(arguments)
+        return arguments.run(arguments) or 0
     except (comparator.SizeError, bootstrap.SizeError, spice.SpiceError) as error:
         print(f"segment-sizer: {error}", file=sys.stderr)
         return 1
-    return 0
 
 
 if __name__ == "__main__":
