@@ -6,6 +6,7 @@
 .param vpos={vcm}
 .param vneg={vcm}
 .param iprobe=0
+.param jump=0
 
 vdd vdd 0 {vdd}
 vss vss 0 0
@@ -16,9 +17,13 @@ vcmr cmr 0 {vcm}
 vtrk trk 0 pulse(0 {vdd} {tstart - 0.1n} 0.2n 0.2n {1.5*tclk - 0.2n} {10*tclk})
 
 * INPUT
-* amp is the differential peak; vpos and vneg move the two sides apart for the on-resistance run
-vinp inp 0 sin({vpos} {amp/2} {fin} {tstart})
-vinn inn 0 sin({vneg} {-amp/2} {fin} {tstart})
+* amp is the differential peak. For the on-resistance and leakage run vpos
+* and vneg hold the two sides at the extremes, and jump swaps them once the
+* switches are open.
+vinp inps 0 dc 0 sin({vpos} {amp/2} {fin} {tstart}) ac 0
+vinn inns 0 dc 0 sin({vneg} {-amp/2} {fin} {tstart}) ac 0 180
+vjp inp inps pwl(0 0 {tstart + 1.5*tclk + 5n} 0 {tstart + 1.5*tclk + 5.2n} {jump})
+vjn inn inns pwl(0 0 {tstart + 1.5*tclk + 5n} 0 {tstart + 1.5*tclk + 5.2n} {-jump})
 iprp vss outp pulse(0 {iprobe} {tstart} 0.2n 0.2n {1.5*tclk - 0.2n} {10*tclk})
 iprn vss outn pulse(0 {iprobe} {tstart} 0.2n 0.2n {1.5*tclk - 0.2n} {10*tclk})
 
@@ -27,13 +32,15 @@ xp inp outp trk vdd vss bootstrap
 xn inn outn trk vdd vss bootstrap
 
 * LOAD
-* Bottom plates stay at their sampling levels. Both references carry the
-* probe of the gain run, so the top plate answers with the array's gain.
-vrefb refb 0 dc {vref} ac 1
-ctp outp refb 137.4f
-ctn outn refb 137.4f
-cwp outp vss 2f
-cwn outn vss 2f
+* The bottom plates stay at their sampling levels, the two leading bits at
+* VCM and the others at VREF. Only B0 carries the probe of the gain run, so
+* the top plate answers with its weight, and 64 times that is the full-scale
+* gain.
+vrefb refb 0 {vref}
+vb0 refb0 0 dc {vref} ac 1
+vcmb cmb 0 {vcm}
+xdacp outp cmb cmb refb refb refb refb0 vss cdac7
+xdacn outn cmb cmb refb refb refb refb0 vss cdac7
 * comparator held in reset
 xcmp vss outp outn q qb vdd vss comparator
 
@@ -45,17 +52,32 @@ let vrefv = @vrefb[dc]
 let vcmv = @vcmr[dc]
 
 * GAIN
-* switches open, 1 MHz from the bottom plates to the top plate
+* switches open, 1 MHz from B0 to the top plate
 ac lin 1 1e6 1e6
-let gain = abs(v(outp))
-let gainn = abs(v(outn))
-echo sampling_setup vdd $&vsup vref $&vrefv vcm $&vcmv gain $&gain gainn $&gainn
+let gain = 64*abs(v(outp))
+let gainn = 64*abs(v(outn))
 let ampv = 10^(-1/20)*vrefv*gain
+echo sampling_setup vdd $&vsup vref $&vrefv vcm $&vcmv gain $&gain gainn $&gainn amp $&ampv
 let vposv = vcmv + ampv/2
 let vnegv = vcmv - ampv/2
+let jumpv = vnegv - vposv
 set ampset = $&ampv
 set posset = $&vposv
 set negset = $&vnegv
+set jumpset = $&jumpv
+destroy all
+
+* FEED-THROUGH
+* switches open, 1 MHz from the differential input to the held difference
+alter @vb0[acmag] = 0
+alter @vinp[acmag] = 1
+alter @vinn[acmag] = 1
+ac lin 1 1e6 1e6
+let through = abs(v(outp) - v(outn))/2
+echo sampling_through $&through
+alter @vb0[acmag] = 1
+alter @vinp[acmag] = 0
+alter @vinn[acmag] = 0
 destroy all
 
 * NETS
@@ -124,15 +146,18 @@ foreach period 20n 16n
   destroy all
 end
 
-* ON-RESISTANCE
-* each side held at one extreme of the sine, 10 uA pushed through the switch late in the track window
+* ON-RESISTANCE AND LEAKAGE
+* Each side tracks one extreme of the sine with 10 uA pushed through its
+* switch late in the track window. Once the switches are open the two
+* inputs swap, and the held voltages drift only by leakage from 10 ns on.
 alterparam tclk = 20n
 alterparam amp = 0
 alterparam vpos = $posset
 alterparam vneg = $negset
 alterparam iprobe = 10u
+alterparam jump = $jumpset
 reset
-tran 20p 50n 0 0.2n
+tran 20p 190n 0 0.5n
 let dropp = v(outp) - v(inp)
 let dropn = v(outn) - v(inn)
 meas tran vdropp find dropp at=47n
@@ -141,6 +166,14 @@ let ronp = vdropp/10u
 let ronn = vdropn/10u
 echo sampling_ron high $posset $&ronp
 echo sampling_ron low $negset $&ronn
+meas tran leakp1 find v(outp) at=65n
+meas tran leakp2 find v(outp) at=185n
+meas tran leakn1 find v(outn) at=65n
+meas tran leakn2 find v(outn) at=185n
+let slopep = (leakp2 - leakp1)/120n
+let slopen = (leakn2 - leakn1)/120n
+echo sampling_leak high $&slopep
+echo sampling_leak low $&slopen
 .endc
 
 .end

@@ -9,8 +9,12 @@ import numpy
 SCHEMATIC = Path(__file__).resolve().parent.parent.parent / "cells" / "bootstrap.spice"
 SAMPLES = 64
 SIGNAL_BIN = 31
-RATES = ("20n", "16n")  # clock periods of the 5 and 6.25 MS/s runs
+RATES = {"20n": 20e-9, "16n": 16e-9}  # clock periods of the 5 and 6.25 MS/s runs
 BITS = 7
+# timing of benches/sampling.sp, in clock periods after the conversion's start
+START = 20e-9  # s, the first conversion
+SAMPLE_DELAY = 1e-9  # s, after the track control falls at 1.5 periods
+HOLD_END = 9.0  # the end of cycle 8, decision 7
 PORT_NETS = {"p": {"IN": "inp", "OUT": "outp"}, "n": {"IN": "inn", "OUT": "outn"}}
 SHARED_NETS = {"TRK": "trk", "VDD": "vdd", "VSS": "vss"}
 
@@ -24,7 +28,10 @@ class Setup:
     vdd: float
     vref: float
     vcm: float
-    gain: float
+    gain: float  # full-scale gain, mean of the two sides
+    amplitude: float  # V, differential peak of the sine
+    through: float  # held difference over input difference, switches open
+    leak: float  # V/s, the two sides' leakage drifts at the extremes, added
 
 
 @dataclass(frozen=True)
@@ -63,19 +70,19 @@ def parse(log_text):
     if len(setups) != 1:
         raise SamplingError(f"run.log holds {len(setups)} sampling_setup lines, not one")
     where, fields = setups[0]
-    names = ("vdd", "vref", "vcm", "gain", "gainn")
+    names = ("vdd", "vref", "vcm", "gain", "gainn", "amp")
     if len(fields) != 2 * len(names) or tuple(fields[0::2]) != names:
         raise SamplingError(f"{where}: expected {' '.join(names)} with their values")
-    vdd, vref, vcm, gain, gainn = (_value(text, where) for text in fields[1::2])
+    vdd, vref, vcm, gain, gainn, amplitude = (_value(text, where) for text in fields[1::2])
     if not 0 < gain <= 1 or not 0 < gainn <= 1:
         raise SamplingError(f"{where}: a top-plate gain of {gain:g} or {gainn:g} is not in (0, 1]")
-    if vdd <= 0 or vref <= 0:
-        raise SamplingError(f"{where}: VDD and Vref must be positive")
+    if vdd <= 0 or vref <= 0 or amplitude <= 0:
+        raise SamplingError(f"{where}: VDD, Vref and the amplitude must be positive")
 
     samples = {rate: {} for rate in RATES}
     for where, fields in _lines(log_text, "sampling_sample"):
         if len(fields) != 6 or fields[0] not in samples:
-            raise SamplingError(f"{where}: expected a rate of {' or '.join(RATES)}, an index and four values")
+            raise SamplingError(f"{where}: expected a clock period of {' or '.join(RATES)}, an index and four values")
         index = _value(fields[1], where)
         if index != int(index) or not 0 <= index < SAMPLES:
             raise SamplingError(f"{where}: sample index {fields[1]} is not one of 0 to {SAMPLES - 1}")
@@ -107,7 +114,22 @@ def parse(log_text):
     if set(rons) != {"low", "high"}:
         raise SamplingError("run.log lacks the low or the high on-resistance")
 
-    setup = Setup(vdd, vref, vcm, min(gain, gainn))
+    throughs = list(_lines(log_text, "sampling_through"))
+    if len(throughs) != 1 or len(throughs[0][1]) != 1:
+        raise SamplingError(f"run.log holds {len(throughs)} sampling_through lines, not one with a value")
+    through = _value(throughs[0][1][0], throughs[0][0])
+    if not 0 <= through < 1:
+        raise SamplingError(f"{throughs[0][0]}: a feed-through of {through:g} is not in [0, 1)")
+
+    leaks = {}
+    for where, fields in _lines(log_text, "sampling_leak"):
+        if len(fields) != 2 or fields[0] not in ("low", "high") or fields[0] in leaks:
+            raise SamplingError(f"{where}: expected low or high, once each, and the drift in V/s")
+        leaks[fields[0]] = _value(fields[1], where)
+    if set(leaks) != {"low", "high"}:
+        raise SamplingError("run.log lacks the low or the high leakage drift")
+
+    setup = Setup(vdd, vref, vcm, (gain + gainn) / 2, amplitude, through, abs(leaks['low']) + abs(leaks['high']))
     return setup, {rate: [found[k] for k in range(SAMPLES)] for rate, found in samples.items()}, stresses, rons
 
 
@@ -142,6 +164,29 @@ def fitted_sndr_db(values, signal_bin=SIGNAL_BIN):
     residual = record - basis @ coefficients
     signal = (coefficients[1] ** 2 + coefficients[2] ** 2) / 2
     return 10 * math.log10(signal / numpy.mean(residual ** 2))
+
+
+def input_swing(amplitude, period, grid=400):
+    """Largest change of the differential input from each sampling instant to the end of its hold, worst sample (V)."""
+    cycle = 10 * period
+    frequency = SIGNAL_BIN / (SAMPLES * cycle)
+    worst = 0.0
+    for k in range(SAMPLES):
+        start = START + k * cycle
+        sampled = start + 1.5 * period + SAMPLE_DELAY
+        end = start + HOLD_END * period
+        times = numpy.linspace(sampled, end, grid)
+        wave = amplitude * numpy.sin(2 * math.pi * frequency * (times - START))
+        worst = max(worst, float(numpy.max(numpy.abs(wave - wave[0]))))
+    return worst
+
+
+def hand_hold_lsb(setup, period):
+    """Hold drift by hand, in LSB: the input's feed-through through the open switches, and the
+    leakage of the two sides at the extremes over the whole hold, which may add to it or take from it."""
+    lsb = 2 * setup.vref * setup.gain / 2 ** BITS
+    hold = (HOLD_END - 1.5) * period - SAMPLE_DELAY
+    return setup.through * input_swing(setup.amplitude, period) / lsb, setup.leak * hold / lsb
 
 
 def device_pairs(schematic_text):
@@ -197,12 +242,17 @@ def worst_stress(pairs, stresses):
 def figures(setup, samples, stresses, rons, pairs):
     lsb = 2 * setup.vref * setup.gain / 2 ** BITS
     sndr = {rate: sndr_db([s.held for s in record]) for rate, record in samples.items()}
+    fitted = {rate: fitted_sndr_db([s.held for s in record]) for rate, record in samples.items()}
     hold = {rate: max(s.drift for s in record) / lsb for rate, record in samples.items()}
+    hand = {rate: hand_hold_lsb(setup, RATES[rate]) for rate in samples}
     boost = [s.boost / setup.vdd for record in samples.values() for s in record]
     stress = worst_stress(pairs, stresses)
     return {
         "sndr_db": min(sndr.values()),
+        "sndr_fit_db": min(fitted.values()),
         "hold_error_lsb": max(hold.values()),
+        "hold_through_lsb": max(through for through, _ in hand.values()),
+        "hold_leak_lsb": max(leak for _, leak in hand.values()),
         "stress_v": stress[0],
         "ron_ohm": max(ron for _, ron in rons.values()),
         "ron_low_ohm": rons["low"][1],
