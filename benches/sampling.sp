@@ -44,6 +44,11 @@ xdacn outn cmb cmb refb refb refb refb0 vss cdac7
 * comparator held in reset
 xcmp vss outp outn q qb vdd vss comparator
 
+* The bridge node and the series nodes of the bridge have no DC path, so
+* every node gets 1e15 ohm to ground for the operating point. Its leakage
+* moves a held top plate by about a microvolt over the hold.
+.option rshunt=1e15
+
 .control
 set noaskquit
 set num_threads=1
@@ -68,11 +73,13 @@ set jumpset = $&jumpv
 destroy all
 
 * FEED-THROUGH
-* switches open, 1 MHz from the differential input to the held difference
+* switches open, from the differential input to the held difference at
+* 100 MHz, where the open switches' capacitance outweighs their leakage,
+* which the leakage run measures apart
 alter @vb0[acmag] = 0
 alter @vinp[acmag] = 1
 alter @vinn[acmag] = 1
-ac lin 1 1e6 1e6
+ac lin 1 1e8 1e8
 let through = abs(v(outp) - v(outn))/2
 echo sampling_through $&through
 alter @vb0[acmag] = 1

@@ -26,7 +26,7 @@ set kinds {
 # sizes this generator draws, um: one finger, and a square-ish MIM
 set finger_width {0.42 4.0}
 set finger_length {0.15 4.0}
-set mim_side {2.0 20.0}
+set mim_side {6.0 20.0}      ;# a smaller plate would not span the channel
 
 proc read_sizes {path} {
     global kinds finger_width finger_length mim_side
@@ -511,7 +511,7 @@ proc draw_capacitor {} {
         put m3 [expr {$u_mim_top - 0.2}] [expr {min($y_island, [track_y top]) - 0.2}] \
             [expr {$u_mim_top + 0.2}] [expr {max($y_island, [track_y top]) + 0.2}]
         at via3 $u_mim_top $y_island 0.16 0.16
-        put m4 [expr {$mim_u + 4.0}] [expr {$y_island - 0.3}] [expr {$u_mim_top + 0.3}] [expr {$y_island + 0.3}]
+        put m4 [expr {$mim_u + $mim_half_w - 1.5}] [expr {$y_island - 0.3}] [expr {$u_mim_top + 0.3}] [expr {$y_island + 0.3}]
     }
 }
 
@@ -548,7 +548,7 @@ proc draw_wells {} {
         set y_well_bottom [expr {$y_top_diffusion - $well_over}]
         shape nwell [expr {$x_top_left - $well_over}] $y_well_bottom [expr {$x_top_right + $well_over}] $y_vdd
         set gap_dnw [expr {hypot(max(0, $x_top_left - $well_over - $xd2), $y_top_diffusion - $cell_well - $yd2)}]
-        if {$gap_dnw < $dnw_space || $y_vdd_top + $well_over - 0.84 - $yd2 < $dnw_space} {
+        if {$gap_dnw < $dnw_space - 1e-6 || $y_vdd_top + $well_over - 0.84 - $yd2 < $dnw_space - 1e-6} {
             error "the p half's well stands [format %.2f $gap_dnw] um from the deep n well"
         }
         if {$y_well_bottom - $yt2 < 1.27} {

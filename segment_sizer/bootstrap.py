@@ -68,7 +68,7 @@ DEVICES = (
 CAPACITOR = ("C1", "boost", "top", "bot")
 
 MIM = "sky130_fd_pr__cap_mim_m3_1"
-MIM_SIDE = (2.0, 20.0)  # um, sides that the layout draws
+MIM_SIDE = (6.0, 20.0)  # um, sides that the layout draws; a smaller plate would not span the channel
 LAYOUT_WIDTH = (0.42, 4.0)  # um, one finger
 LAYOUT_LENGTH = (0.15, 4.0)
 SIZES = Path(__file__).resolve().parent.parent / "cells" / "bootstrap.sizes"
@@ -214,19 +214,17 @@ def size(load_f, track_s, bits, figures, mim, ratio=MIN_RATIO, margin=RATIO_MARG
     sizes = {group: Size(GROUPS[group], w, l, 1) for group, (w, l) in FIXED.items()}
     settle = settle_width(load_f, track_s, bits, figures.ron_ohm_um)
 
-    # the switch's own gate adds to the ramp load, so iterate to a fixed width
+    # The switch's own gate adds to the ramp load, so a wider switch asks
+    # less of the ramp: the least width on the grid that meets its own demand.
     width = kit.MIN_WIDTH
-    for _ in range(20):
+    while True:
         sizes["switch"] = Size("nfet", width, kit.MIN_LENGTH, 1)
         gate_f = gate_capacitance(sizes, figures)
         ramp_f = ramp_capacitance(sizes, figures, gate_f)
         ramp = ramp_width(load_f, ramp_f, *FIXED["ramp"])
-        needed = _up(max(settle, ramp, kit.MIN_WIDTH))
-        if abs(needed - width) < 1e-9:
+        if width >= max(settle, ramp) - 1e-9 or width > LAYOUT_WIDTH[1]:
             break
-        width = needed
-    else:
-        raise SizeError("the switch width does not settle")
+        width = round(width + 0.01, 2)
     _require(width <= LAYOUT_WIDTH[1], f"a switch of {width:.2f} um is wider than the {LAYOUT_WIDTH[1]:g} um "
              f"finger that the layout draws")
 
