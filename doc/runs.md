@@ -12,6 +12,17 @@ One run covers six common modes, each with two DC sweeps, one to five transients
 
 In the sign-off runs below the spec check makes 49 noise runs (nine corners and 40 Monte Carlo samples at tt), eight at a time, in 212 s of wall time.
 
+## Sampling bench
+
+One run makes two AC analyses, two transients of 64 conversions (12.8 us at 5 MS/s and 10.24 us at 6.25 MS/s), the pair stresses of both switches and a 190 ns on-resistance and leakage run, on the extracted bootstrap, cdac7 and comparator.
+
+| Run | CPU time | Budget |
+|---|---|---|
+| benches/sampling.sp at tt, run alone with one thread from its folder of the sign-off run of the working tree of commit 9386d49, timed with /usr/bin/time | 51.7 s (0.86 CPU-minutes) | 1 CPU-minute for both rates |
+| the same at ss_n40_1v62 | 56.9 s (0.95 CPU-minutes) | 1 CPU-minute for both rates |
+
+`signoff run signoff/sar7.toml --only spec -j 2` on that working tree, with the 49 noise runs and the 9 sampling runs on two cores, took 850 s while other work shared the machine. The CI wall time with this bench has not been measured.
+
 ## CI
 
 | Run | Wall time | CPU time (user) | Verdict |

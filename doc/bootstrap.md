@@ -1,0 +1,157 @@
+# Bootstrapped sampling switch
+
+The bootstrap cell is one side of sar7's sampling switch. An nfet_01v8 switch connects the input to the DAC top plate while TRK is high, with its gate held 0.92 to 0.97 VDD above the input by a boost capacitor, so that its on-resistance barely depends on the input. Its body sits in a deep n well isolated p well that follows the input while the switch tracks and returns to VSS while it holds, so that no device sees more than VDD between any two terminals in the steady states.
+
+| Port | Direction | Description |
+|---|---|---|
+| IN | analog input | one side of the differential input, 0.12 to 1.68 V |
+| OUT | analog output | DAC top plate |
+| TRK | digital input | high while tracking, from the logic's VDD domain |
+| VDD | supply | 1.62 to 1.98 V |
+| VSS | ground | |
+
+## Circuit
+
+| Device | Group | Drain | Gate | Source | Body | Role |
+|---|---|---|---|---|---|---|
+| M1 | switch | OUT | gate | IN | well | the sampling switch |
+| M2 | well_track | well | gate | IN | well | ties the isolated well to the input while tracking |
+| M3, M4 | well_hold | well | hold5, hold7 | VSS | VSS | tie the well to VSS while holding |
+| M5 | ramp | bot | gate | IN | well | lifts the capacitor's bottom plate to the input |
+| M6 | bottom_first | bot | hold1 | VSS | VSS | pulls the bottom plate down first at the sampling edge |
+| M7 | bottom_hold | bot | hold7 | VSS | VSS | holds the bottom plate while the gate charges |
+| M8 | top_charge | top | gate | VDD | top | charges the top plate to VDD while holding |
+| M9 | pass | gate | pgate | top | top | passes the top plate to the switch gate |
+| M10 | pass_follow | pgate | gate | bot | well | keeps the pass device's gate on the bottom plate while tracking |
+| M11 | pass_start | pgate | TRK | bot | VSS | turns the pass device on at the start of tracking |
+| M12 | pass_off | pgate | track4 | VDD | VDD | turns the pass device off while holding |
+| M13 | gate_off | gate | VDD | track4 | well | discharges the gate into track4, which shares the voltage with it |
+| M14 to M29 | logic, driver, delay | | | | | seven inverters from TRK to hold7, two of them loaded by the delay devices |
+| C1 | boost | top | bot | | | cap_mim_m3_1, top plate on the capm layer |
+
+The control chain makes hold1 (TRK inverted), track2, hold3, track4 (TRK delayed by four inverters, with a driver of twice the width), hold5, track6 and hold7. The delay devices M24 and M27 load hold5 and track6, so that hold7 falls well after track4 rises and the gate has its charge before M7 lets the bottom plate go.
+
+### Sequence
+
+While TRK is low, M8 charges the top plate to VDD, M6 and M7 hold the bottom plate at VSS, M3 and M4 hold the well at VSS, M12 keeps the pass device off and M13 holds the gate at track4, which is low.
+
+When TRK rises, M11 pulls pgate towards the bottom plate and M12 lets go when track4 rises, so M9 turns on and the gate takes its charge from the top plate, with M13 helping from track4. M7 holds the bottom plate until hold7 falls, so the charge that the gate takes comes from the capacitor and not from the bottom plate. Then M5 lifts the bottom plate to the input, the gate follows it at 0.92 to 0.97 VDD above the input, and M2 takes the well with it. M5 is long (2 um), so the bottom plate rises slower than the output settles. A fast bottom plate would put the gate more than VDD above an output that still sits at the previous sample.
+
+When TRK falls, M6 pulls the bottom plate down first, and the top plate and the gate follow it through M9, so the gate stays about the boost above the bottom plate. The switch opens as the gate falls to the input plus a threshold. Three inverters later track4 falls, M12 turns the pass device off and M13 discharges the gate. M3 returns the well to VSS after the gate has fallen, at hold5, so that the well's step reaches every held sample through the open switch alike. M13's gate is on VDD and its source on track4, which sits at VDD while the gate is boosted, so between drain and source it sees only the gate's height above VDD.
+
+Every device but those of the control chain has its body chosen so that no pair of its terminals sees more than VDD in the track and hold states. The switch, M2, M5, M10 and M13 sit in the isolated well, M8 and M9 in an n well on the top plate, which is 3.6 V at most above VSS. That well's junction to the substrate is not a device terminal, and stress_v does not count it.
+
+## Sizing
+
+`segment-sizer size bootstrap` writes cells/bootstrap.sizes. It runs ngspice through segment_sizer/spice.py for the kit's figures at all nine corners, sizes the switch, draws the boost capacitor from the charge that the gate node takes, and measures the boost ratio in a short transient at every corner with 0.2 and 1.6 V at the input.
+
+- The load is the array's top-plate capacitance, which the kT/C limit of segment_sizer/equations/sampling.py puts at 137.4 fF (0.2 mV at 125 C), and the comparator's input, 7.6 fF from its size table, 145.0 fF in all.
+- Settling asks that a full-scale step settle to half an LSB (8 ln 2 time constants) in what is left of the 24 ns track window after a 4 ns turn-on sequence, with the worst on-resistance over the corners at a 0.9 VDD gate drive. That is 1595 ohm um at ss_125_1v62 and gives 0.06 um.
+- The boost ramp asks more. The output must follow the ramp of the bottom plate with a time constant at most a fifth of the ramp's, and since the switch and M5 see the same gate drive, their resistances go as l/w and the kit's figures cancel. The switch's gate adds to what the ramp charges, so the tool takes the least width on the 0.01 um grid that meets its own demand, 1.10 um.
+- The boost capacitor is sized for a ratio of 0.92, 0.02 above the 0.9 floor for the spread of the corners. The first capacitor comes from an estimate of the gate node. The tool then measures the ratio, takes the shared capacitance from it and redraws the capacitor. With `--extracted` it measures the extracted cell instead, whose wiring and diffusions share the charge too.
+
+We ran the command without `--extracted`, drew the cell, and then ran it with `--extracted build/extracted/bootstrap.spice` until the capacitor stayed put. The last row is the heading of the committed table; the others are from the same command on earlier drawings in the working tree that became commit 754094a.
+
+| Step | Capacitor side (um) | Boost ratio (worst corner, input) | Shared capacitance (fF) |
+|---|---|---|---|
+| schematic | 9.25 | 0.9211 (ff_125_1v62, 1.6 V) | 15.3 |
+| extracted, first | 9.25 | 0.8318 (ff_125_1v62, 1.6 V) | 35.7 |
+| extracted, last | 14.79 | 0.9200 (ff_125_1v62, 1.6 V) | 38.8 |
+
+The capacitor is 446 fF. The extracted cell shares 2.5 times the charge of the schematic, which has neither the wiring of the gate and top plate nets nor the diffusion areas of the devices.
+
+The other groups keep fixed sizes, set with ngspice step runs of the schematic at every corner while the sequence was designed (M5 at 2 um length, M7 at 2 um width, M9 at 2 um width).
+
+| Group | Type | W (um) | L (um) |
+|---|---|---|---|
+| switch | nfet_01v8 | 1.10 | 0.15 |
+| well_track | nfet_01v8 | 0.42 | 0.15 |
+| well_hold | nfet_01v8 | 1.00 | 0.15 |
+| ramp | nfet_01v8 | 0.42 | 2.00 |
+| bottom_first | nfet_01v8 | 1.00 | 0.15 |
+| bottom_hold | nfet_01v8 | 2.00 | 0.15 |
+| top_charge | pfet_01v8 | 0.84 | 0.15 |
+| pass | pfet_01v8 | 2.00 | 0.15 |
+| pass_follow | nfet_01v8 | 0.42 | 0.50 |
+| pass_start | nfet_01v8 | 0.42 | 0.15 |
+| pass_off | pfet_01v8 | 2.00 | 0.15 |
+| gate_off | nfet_01v8 | 0.84 | 0.15 |
+| logic_n, logic_p | nfet_01v8, pfet_01v8 | 0.42, 0.84 | 0.15 |
+| driver_n, driver_p | nfet_01v8, pfet_01v8 | 0.84, 1.68 | 0.15 |
+| delay | nfet_01v8 | 2.00 | 2.00 |
+| boost | cap_mim_m3_1 | 14.79 | 14.79 |
+
+Both the netlister and the layout generator refuse a table with a group missing or given twice, a wrong device type, more than one finger, a finger outside 0.42 to 4 um in width or 0.15 to 4 um in length, or a capacitor side outside 6 to 20 um.
+
+## Layout
+
+layout/bootstrap.tcl draws every device with the kit's generators and shares the drawing procedures of layout/common.tcl with the comparator. The n devices stand in one row on the VSS tap band: the isolated well's devices in their deep n well on the left, the substrate devices of the well and the bottom plate, the top plate's two p devices in their own n well, and the n half of the control chain. The p half hangs under the VDD tap band, each device over its partner. Every terminal that is not on a rail runs in metal1 to its net's metal2 track in the channel between the rows, the tracks assigned by the left-edge rule. The boost capacitor lies over the channel. Its bottom plate is reached by via2 in its contact column and its top plate through metal4 to a metal3 island 1.2 um clear of the plate.
+
+- The deep n well's ring is tied to VDD through an li band on its top side, which the device pins cross in metal1. The VDD band's well keeps 4.5 um from the deep n well, as the top plate well does.
+- OUT keeps to its column's contact and is labelled there. A metal2 track for it ran beside the input's and coupled 0.6 fF to it, which moved the held sample by 0.41 LSB in `signoff sim signoff/sar7.toml sampling --corner tt` on the working tree that became commit 754094a, with an ideal 137.4 fF capacitor in the array's place. On the contact the extracted coupling is 0.15 fF.
+- A capacitor smaller than 6 um would not span the channel's tracks, and the generator refuses it.
+
+Every port and every inner net is labelled on metal in the top cell. In `signoff run signoff/sar7.toml --only drc,lvs,pex` on the working tree of commit 9386d49 the cell passed DRC (KLayout deck and Magic's full rules), LVS with sizes (30 devices) and extraction, with 635.7 um2 and 131.4 fF of wiring. The largest parts are 25.8 fF between VDD and VSS and 20.3 fF between the capacitor's bottom and top plate nets outside the MIM itself.
+
+Two tables at the ends of what the sizing writes, tests/cases/bootstrap/boundary_small.sizes (switch 0.42 um, capacitor 6 um) and boundary_large.sizes (4 um, 20 um), were drawn and passed `signoff run --only drc,lvs,pex` on a configuration of their own outside the repository. They are not in signoff/sar7.toml.
+
+## Sampling bench
+
+benches/sampling.sp holds two switches, each loading its top plate with the extracted cdac7 and both with the extracted comparator held in reset. The bottom plates stay at their sampling levels (B5 and B4 at VCM, the others at VREF, SHIELD on VSS). Each conversion takes ten clock cycles: TRK is high from the start of cycle 0 to the falling edge of cycle 1 with 0.2 ns edges, and the hold runs to the end of cycle 8.
+
+1. An AC run with the switches open gives B0's weight on the top plate, and 64 times it is the full-scale gain. The sine's differential peak is 10^(-1/20) Vref times that gain.
+2. A second AC run at 100 MHz gives the feed-through of the differential input to the held difference.
+3. Two transients of 64 conversions of a sine at 31/64 of the conversion rate, at 50 MHz (5 MS/s) and 62.5 MHz (6.25 MS/s). The held value is read 1 ns after TRK falls, once the gate, the bottom plate and the well have settled. For every conversion the bench reads the largest and least held difference up to the end of cycle 8, and the gate-source voltage late in the track window. Over the whole run it reads the largest difference between every pair of nets of each switch.
+4. A run with each side tracking one extreme of the sine and 10 uA pushed through the switch gives the on-resistance. Once the switches open the inputs swap, and the drift of the held voltages from 10 ns on gives the leakage.
+
+The post script (segment_sizer/analysis/sampling.py) reads the device terminals from cells/bootstrap.spice and fails if any pair of them was not measured.
+
+| Figure | Meaning |
+|---|---|
+| sndr_db | SNDR of the 64 held differential samples, DC left out, worse rate |
+| sndr_fit_db | the same from a least-squares sine fit in time |
+| hold_error_lsb | largest drift of the held difference from 1 ns after TRK falls to the end of cycle 8, in LSB of the full scale, worse rate |
+| hold_through_lsb | feed-through times the largest input change over a hold, in LSB |
+| hold_leak_lsb | the two sides' leakage at the extremes over a whole hold, in LSB |
+| stress_v | largest voltage across any two terminals of any device of the two switches over both rates |
+| ron_ohm, ron_low_ohm, ron_high_ohm | on-resistance, larger of the two extremes and each |
+| boost_ratio, boost_ratio_max | least and largest gate-source voltage late in a track window, over VDD |
+| gain | full-scale gain of the extracted array, mean of the two sides |
+
+The bench gives every node 1e15 ohm to ground (`.option rshunt`), because the bridge node and the bridge's series nodes inside cdac7 have no DC path. Without it the operating point converged only by ngspice's transient fallback.
+
+## Results
+
+The figures below are from the sign-off run of the working tree of commit 9386d49 (`signoff run signoff/sar7.toml --only spec -j 2`), on the extracted bootstrap, cdac7 and comparator.
+
+| Corner | sndr_db | hold_error_lsb | stress_v | ron_ohm | boost_ratio (least, largest) | gain |
+|---|---|---|---|---|---|---|
+| tt | 66.26 | 0.075 | 1.892 | 788 | 0.937, 0.960 | 0.886 |
+| ss_n40_1v62 | 60.72 | 0.102 | 1.753 | 814 | 0.944, 0.967 | 0.918 |
+| ss_125_1v62 | 61.37 | 0.083 | 1.742 | 1344 | 0.937, 0.968 | 0.918 |
+| ss_n40_1v98 | 67.53 | 0.065 | 2.091 | 636 | 0.949, 0.967 | 0.918 |
+| ss_125_1v98 | 71.09 | 0.063 | 2.083 | 1076 | 0.944, 0.967 | 0.918 |
+| ff_n40_1v62 | 67.20 | 0.098 | 1.726 | 635 | 0.928, 0.954 | 0.849 |
+| ff_125_1v62 | 66.38 | 0.088 | 1.704 | 1031 | 0.919, 0.952 | 0.848 |
+| ff_n40_1v98 | 68.86 | 0.088 | 2.081 | 509 | 0.936, 0.957 | 0.849 |
+| ff_125_1v98 | 72.62 | 0.088 | 2.072 | 835 | 0.925, 0.952 | 0.848 |
+| row | at least 55 | at most 0.25 | at most 1.98 | | | |
+
+sndr_db and hold_error_lsb hold at all nine corners, the worst at ss_n40_1v62 with 5.7 dB and 0.15 LSB to spare. The 6.25 MS/s run is the worse one for the SNDR at every corner, by 0.2 to 1.9 dB. The boost ratio stays above 0.9 everywhere, least at ff_125_1v62, as the sizing found.
+
+stress_v holds at tt and at 1.62 V, and misses by 0.09 to 0.11 V at the four 1.98 V corners. There the row's limit equals the supply, so a net that swings from rail to rail may not pass a rail at all. At those corners the nets of the control chain (hold1 to hold7) pass VDD or VSS by 0.03 to 0.11 V as their inverters switch, pgate by 0.04 to 0.07 V, and the well dips up to 0.06 V below VSS. Across the devices on the gate and the top plate the largest voltage at 1.98 V is 2.01 to 2.05 V, on M8 between the top plate and the gate. In the steady boosted phase these devices see 0.95 to 0.97 VDD, 1.88 to 1.92 V. We list the row as missed at the four corners. A CMOS gate's output passes its rail when its input switches, so the control chain cannot be brought under a limit equal to the supply, and the limit needs a decision on such transients.
+
+### Hand comparisons
+
+These are held in tests/test_sampling_bench.py on the tt run of the sign-off run above (tests/fixtures/sampling_tt).
+
+- SNDR. The SNDR read from a least-squares sine fit of the same 64 held samples equals the spectral one (66.26 dB). The on-resistance changes by 19 ohm from one extreme of the swing to the other; as a change of the tracking lag R C dv/dt on 170 fF that distortion would stand 84 dB below the signal, and it would cancel between the sides. The held samples are 18 dB worse than that, so the switch's on-resistance does not set the SNDR. Their error is mostly the third harmonic (bin 29 of the 64-point record) at every corner. We did not trace it to a mechanism or compare it with a hand value, so this comparison is a bound, not a match.
+- Hold error. The feed-through of the open switches, 7.9e-4 of the differential input at 100 MHz, times the largest input change over a hold, is 0.082 LSB at tt. The leakage at the extremes drifts the held voltages by 0.028 LSB over a hold, which may add or take away. The run shows 0.075 LSB, within 0.082 plus or minus 0.028. At the other corners the feed-through estimate spreads from 0.63 to 1.71 times the measured drift, the most at ff and 125 C. It is a small-signal figure at the middle of the swing, and the open switch's capacitance changes over the swing.
+- Stress. While tracking, the gate and the top plate stand the boost above the input and the other inner nets at the input, at VDD or at VSS, so the devices on the two boosted nets see the boost, 0.960 VDD or 1.728 V at tt. The run's largest voltage across those devices is 1.852 V on M8, 0.124 V above it.
+
+## Generator notes
+
+- The kit's MIM cell is its plate w + 1.86 um wide, with the bottom plate's contact column on one side, and l + 0.4 um tall. The generator places it from these figures and stops if the cell that the kit draws has other dimensions.
+- Metal3 that is not the plate must keep 1.2 um from the plate and 1.34 um from capm, which puts the top plate's island that far out.
+- The kit's p device cell carries its own n well, 0.35 um past the diffusion, so the VDD well's distance to the deep n well is taken from that.
+- Two pins of different nets closer than 0.4 um whose metal1 runs overlap in height stop the generator with the two nets and their positions.
