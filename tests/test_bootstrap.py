@@ -184,7 +184,7 @@ def test_ratios_refuse_missing_or_garbled_logs(log, message):
 
 
 def test_recorded_figures_give_the_committed_table():
-    logs = {path.parent.name: path.read_text() for path in sorted(FIXTURES.glob("figures/*/run.log"))}
+    logs = {path.parent.name: path.read_text() for path in sorted(FIXTURES.glob("figures/*/run_log.txt"))}
     assert len(logs) == 9
     result = bootstrap.figures_from_logs(logs, 5e-15)
     heading = SIZES.read_text()
