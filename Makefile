@@ -92,11 +92,16 @@ signoff: all
 	signoff run signoff/sar7.toml
 
 # CHARACTERISATION
-# Long runs outside CI, on the netlist that signoff extracts; their figures go into doc/.
+# Probability-of-one transient noise of the extracted comparator at the two points that
+# doc/comparator.md records, with the known-input and second-stage runs beside them. It
+# runs four ngspice processes for about an hour and is not part of check.
+CHARACTERISE_POINTS ?= tt:devices:0.9 ss_125_1v62:devices:0.6525 tt:input:0.9 ss_125_1v62:input:0.6525 tt:stage:0.9
+
 characterise: all
 	signoff extract signoff/sar7.toml comparator $(DAC_CELLS)
 	$(VENV_PYTHON) -m segment_sizer.dac.proof $(DAC_CELLS:cdac%=--bits %) --folder build/characterise/dac_proof --pending signoff/pending
 	$(VENV_PYTHON) -m segment_sizer.analysis.decision --corner tt --folder build/characterise/decision_tt
+	$(VENV_PYTHON) -m segment_sizer.analysis.characterise $(CHARACTERISE_POINTS) --jobs 4
 
 clean:
 	rm -rf build
