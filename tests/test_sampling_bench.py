@@ -87,7 +87,7 @@ def test_sndr_refuses_bad_records(record, bin_, message):
 def test_log_parses():
     setup, samples, stresses, rons = sampling.parse(log_text())
     assert setup.gain == 0.9 and setup.amplitude == 1.44 and setup.through == 1e-3
-    assert setup.leak == pytest.approx(1500.0)
+    assert setup.leak == pytest.approx(1500.0)  # 1000 and -500 V/s move the difference by 1500 V/s
     assert [len(record) for record in samples.values()] == [64, 64]
     assert rons == {"high": (1.6, 800.0), "low": (0.2, 780.0)}
     assert stresses[("p", frozenset(("xp.gate", "inp")))] == 1.7

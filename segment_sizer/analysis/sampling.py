@@ -31,7 +31,7 @@ class Setup:
     gain: float  # full-scale gain, mean of the two sides
     amplitude: float  # V, differential peak of the sine
     through: float  # held difference over input difference, switches open
-    leak: float  # V/s, the two sides' leakage drifts at the extremes, added
+    leak: float  # V/s, difference of the two sides' leakage drifts at the extremes
 
 
 @dataclass(frozen=True)
@@ -129,7 +129,10 @@ def parse(log_text):
     if set(leaks) != {"low", "high"}:
         raise SamplingError("run.log lacks the low or the high leakage drift")
 
-    setup = Setup(vdd, vref, vcm, (gain + gainn) / 2, amplitude, through, abs(leaks['low']) + abs(leaks['high']))
+    # The two sides hold opposite drain-source voltages in the leakage run,
+    # as they do in the worst hold, and what moves both alike leaves the
+    # difference alone.
+    setup = Setup(vdd, vref, vcm, (gain + gainn) / 2, amplitude, through, abs(leaks['high'] - leaks['low']))
     return setup, {rate: [found[k] for k in range(SAMPLES)] for rate, found in samples.items()}, stresses, rons
 
 
@@ -183,7 +186,8 @@ def input_swing(amplitude, period, grid=400):
 
 def hand_hold_lsb(setup, period):
     """Hold drift by hand, in LSB: the input's feed-through through the open switches, and the
-    leakage of the two sides at the extremes over the whole hold, which may add to it or take from it."""
+    difference of the two sides' leakage at the extremes over the whole hold, which may add to it
+    or take from it."""
     lsb = 2 * setup.vref * setup.gain / 2 ** BITS
     hold = (HOLD_END - 1.5) * period - SAMPLE_DELAY
     return setup.through * input_swing(setup.amplitude, period) / lsb, setup.leak * hold / lsb
