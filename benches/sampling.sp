@@ -107,7 +107,7 @@ foreach period 20n 16n
   reset
   let tcycle = $period
   let tstop = 20n + 640*tcycle
-  tran 20p $&tstop 0 0.5n
+  tran 20p $&tstop 0 1n
 
   * SAMPLES
   * held value 1 ns after TRK falls, once the gate, the bottom plate and the

@@ -45,26 +45,27 @@ Every device but those of the control chain has its body chosen so that no pair 
 
 `segment-sizer size bootstrap` writes cells/bootstrap.sizes. It runs ngspice through segment_sizer/spice.py for the kit's figures at all nine corners, sizes the switch, draws the boost capacitor from the charge that the gate node takes, and measures the boost ratio in a short transient at every corner with 0.2 and 1.6 V at the input.
 
-- The load is the array's top-plate capacitance, which the kT/C limit of segment_sizer/equations/sampling.py puts at 137.4 fF (0.2 mV at 125 C), and the comparator's input, 7.6 fF from its size table, 145.0 fF in all.
-- Settling asks that a full-scale step settle to half an LSB (8 ln 2 time constants) in what is left of the 24 ns track window after a 4 ns turn-on sequence, with the worst on-resistance over the corners at a 0.9 VDD gate drive. That is 1595 ohm um at ss_125_1v62 and gives 0.06 um.
-- The boost ramp asks more. The output must follow the ramp of the bottom plate with a time constant at most a fifth of the ramp's, and since the switch and M5 see the same gate drive, their resistances go as l/w and the kit's figures cancel. The switch's gate adds to what the ramp charges, so the tool takes the least width on the 0.01 um grid that meets its own demand, 1.10 um.
+- The load is the array's top-plate capacitance, which the kT/C limit of segment_sizer/equations/sampling.py puts at 137.4 fF (0.2 mV at 125 C), and the comparator's input, 30.2 fF from its size table (an input pair of four 5 um fingers), 167.6 fF in all.
+- Settling asks that a full-scale step settle to half an LSB (8 ln 2 time constants) in what is left of the 24 ns track window after a 4 ns turn-on sequence, with the worst on-resistance over the corners at a 0.9 VDD gate drive. That is 1595 ohm um at ss_125_1v62 and gives 0.07 um.
+- The boost ramp asks more. The output must follow the ramp of the bottom plate with a time constant at most a fifth of the ramp's, and since the switch and M5 see the same gate drive, their resistances go as l/w and the kit's figures cancel. The switch's gate adds to what the ramp charges, so the tool takes the least width on the 0.01 um grid that meets its own demand, 1.26 um.
 - The boost capacitor is sized for a ratio of 0.92, 0.02 above the 0.9 floor for the spread of the corners. The first capacitor comes from an estimate of the gate node. The tool then measures the ratio, takes the shared capacitance from it and redraws the capacitor. With `--extracted` it measures the extracted cell instead, whose wiring and diffusions share the charge too.
 
-We ran the command without `--extracted`, drew the cell, and then ran it with `--extracted build/extracted/bootstrap.spice` until the capacitor stayed put. The last row is the heading of the committed table; the others are from the same command on earlier drawings in the working tree that became commit 754094a.
+We ran the command without `--extracted`, drew the cell, and then ran it with `--extracted build/extracted/bootstrap.spice` until the capacitor stayed put. The last row is the heading of the committed table. The others are from the same command on earlier drawings in the working tree that became commit 754094a, when the comparator's input pair had 1.25 um fingers and the load was 145.0 fF with a 1.10 um switch.
 
 | Step | Capacitor side (um) | Boost ratio (worst corner, input) | Shared capacitance (fF) |
 |---|---|---|---|
 | schematic | 9.25 | 0.9211 (ff_125_1v62, 1.6 V) | 15.3 |
 | extracted, first | 9.25 | 0.8318 (ff_125_1v62, 1.6 V) | 35.7 |
 | extracted, last | 14.79 | 0.9200 (ff_125_1v62, 1.6 V) | 38.8 |
+| extracted, comparator re-sized, switch 1.26 um | 14.85 | 0.9200 (ff_125_1v62, 1.6 V) | 39.1 |
 
-The capacitor is 446 fF. The extracted cell shares 2.5 times the charge of the schematic, which has neither the wiring of the gate and top plate nets nor the diffusion areas of the devices.
+The capacitor is 450 fF. The extracted cell shares 2.5 times the charge of the schematic, which has neither the wiring of the gate and top plate nets nor the diffusion areas of the devices.
 
 The other groups keep fixed sizes, set with ngspice step runs of the schematic at every corner while the sequence was designed (M5 at 2 um length, M7 at 2 um width, M9 at 2 um width).
 
 | Group | Type | W (um) | L (um) |
 |---|---|---|---|
-| switch | nfet_01v8 | 1.10 | 0.15 |
+| switch | nfet_01v8 | 1.26 | 0.15 |
 | well_track | nfet_01v8 | 0.42 | 0.15 |
 | well_hold | nfet_01v8 | 1.00 | 0.15 |
 | ramp | nfet_01v8 | 0.42 | 2.00 |
@@ -79,7 +80,7 @@ The other groups keep fixed sizes, set with ngspice step runs of the schematic a
 | logic_n, logic_p | nfet_01v8, pfet_01v8 | 0.42, 0.84 | 0.15 |
 | driver_n, driver_p | nfet_01v8, pfet_01v8 | 0.84, 1.68 | 0.15 |
 | delay | nfet_01v8 | 2.00 | 2.00 |
-| boost | cap_mim_m3_1 | 14.79 | 14.79 |
+| boost | cap_mim_m3_1 | 14.85 | 14.85 |
 
 Both the netlister and the layout generator refuse a table with a group missing or given twice, a wrong device type, more than one finger, a finger outside 0.42 to 4 um in width or 0.15 to 4 um in length, or a capacitor side outside 6 to 20 um.
 
