@@ -235,14 +235,14 @@ def test_recorded_sndr_by_the_sine_fit(recorded):
 
 def test_recorded_sndr_is_not_set_by_the_on_resistance(recorded):
     # The tracking lag R C dv/dt differs between the sides by the on-resistance
-    # change over the swing; with the loaded top plate of about 170 fF that
-    # distortion stays far below what the run shows, so the held samples owe
-    # their error to the switch's opening, not to its resistance.
+    # change over the swing; with the loaded top plate of about 200 fF that
+    # distortion stays far below what the run shows, so the on-resistance does
+    # not set the held samples' error.
     values, _ = recorded
     setup, *_ = sampling.parse((FIXTURE / "run_log.txt").read_text())
     frequency = 31 / (64 * 10 * 16e-9)
     change = abs(values["ron_high_ohm"] - values["ron_low_ohm"])
-    distortion = 2 * math.pi * frequency * setup.amplitude / 2 * change * 170e-15
+    distortion = 2 * math.pi * frequency * setup.amplitude / 2 * change * 200e-15
     predicted = 20 * math.log10(setup.amplitude / 2 / distortion)
     assert predicted > values["sndr_db"] + 10
 

@@ -89,10 +89,10 @@ Both the netlister and the layout generator refuse a table with a group missing 
 layout/bootstrap.tcl draws every device with the kit's generators and shares the drawing procedures of layout/common.tcl with the comparator. The n devices stand in one row on the VSS tap band: the isolated well's devices in their deep n well on the left, the substrate devices of the well and the bottom plate, the top plate's two p devices in their own n well, and the n half of the control chain. The p half hangs under the VDD tap band, each device over its partner. Every terminal that is not on a rail runs in metal1 to its net's metal2 track in the channel between the rows, the tracks assigned by the left-edge rule. The boost capacitor lies over the channel. Its bottom plate is reached by via2 in its contact column and its top plate through metal4 to a metal3 island 1.2 um clear of the plate.
 
 - The deep n well's ring is tied to VDD through an li band on its top side, which the device pins cross in metal1. The VDD band's well keeps 4.5 um from the deep n well, as the top plate well does.
-- OUT keeps to its column's contact and is labelled there. A metal2 track for it ran beside the input's and coupled 0.6 fF to it, which moved the held sample by 0.41 LSB in `signoff sim signoff/sar7.toml sampling --corner tt` on the working tree that became commit 754094a, with an ideal 137.4 fF capacitor in the array's place. On the contact the extracted coupling is 0.15 fF.
+- OUT keeps to its column's contact and is labelled there. A metal2 track for it ran beside the input's and coupled 0.6 fF to it, which moved the held sample by 0.41 LSB in `signoff sim signoff/sar7.toml sampling --corner tt` on the working tree that became commit 754094a, with an ideal 137.4 fF capacitor in the array's place. On the contact the extracted coupling is 0.16 fF.
 - A capacitor smaller than 6 um would not span the channel's tracks, and the generator refuses it.
 
-Every port and every inner net is labelled on metal in the top cell. In `signoff run signoff/sar7.toml --only drc,lvs,pex` on the working tree of commit 9386d49 the cell passed DRC (KLayout deck and Magic's full rules), LVS with sizes (30 devices) and extraction, with 635.7 um2 and 131.4 fF of wiring. The largest parts are 25.8 fF between VDD and VSS and 20.3 fF between the capacitor's bottom and top plate nets outside the MIM itself.
+Every port and every inner net is labelled on metal in the top cell. In `signoff run signoff/sar7.toml --only drc,lvs,pex` on the working tree of commit b9cfb80 the cell passed DRC (KLayout deck and Magic's full rules), LVS with sizes (30 devices) and extraction, with 638.2 um2 and 132.8 fF of wiring. The largest parts are 26.1 fF between VDD and VSS and 20.4 fF between the capacitor's bottom and top plate nets outside the MIM itself.
 
 Two tables at the ends of what the sizing writes, tests/cases/bootstrap/boundary_small.sizes (switch 0.42 um, capacitor 6 um) and boundary_large.sizes (4 um, 20 um), were drawn and passed `signoff run --only drc,lvs,pex` on a configuration of their own outside the repository. They are not in signoff/sar7.toml.
 
@@ -123,32 +123,32 @@ The bench gives every node 1e15 ohm to ground (`.option rshunt`), because the br
 
 ## Results
 
-The figures below are from the sign-off run of the working tree of commit 9386d49 (`signoff run signoff/sar7.toml --only spec -j 2`), on the extracted bootstrap, cdac7 and comparator.
+The figures below are from the sign-off run of the working tree of commit 4f8ff9c (`signoff run signoff/sar7.toml --only spec -j 2`), on the extracted bootstrap, cdac7 and comparator.
 
 | Corner | sndr_db | hold_error_lsb | stress_v | ron_ohm | boost_ratio (least, largest) | gain |
 |---|---|---|---|---|---|---|
-| tt | 66.26 | 0.075 | 1.892 | 788 | 0.937, 0.960 | 0.886 |
-| ss_n40_1v62 | 60.72 | 0.102 | 1.753 | 814 | 0.944, 0.967 | 0.918 |
-| ss_125_1v62 | 61.37 | 0.083 | 1.742 | 1344 | 0.937, 0.968 | 0.918 |
-| ss_n40_1v98 | 67.53 | 0.065 | 2.091 | 636 | 0.949, 0.967 | 0.918 |
-| ss_125_1v98 | 71.09 | 0.063 | 2.083 | 1076 | 0.944, 0.967 | 0.918 |
-| ff_n40_1v62 | 67.20 | 0.098 | 1.726 | 635 | 0.928, 0.954 | 0.849 |
-| ff_125_1v62 | 66.38 | 0.088 | 1.704 | 1031 | 0.919, 0.952 | 0.848 |
-| ff_n40_1v98 | 68.86 | 0.088 | 2.081 | 509 | 0.936, 0.957 | 0.849 |
-| ff_125_1v98 | 72.62 | 0.088 | 2.072 | 835 | 0.925, 0.952 | 0.848 |
+| tt | 66.53 | 0.076 | 1.891 | 680 | 0.938, 0.959 | 0.830 |
+| ss_n40_1v62 | 61.11 | 0.106 | 1.754 | 698 | 0.944, 0.966 | 0.868 |
+| ss_125_1v62 | 61.67 | 0.084 | 1.759 | 1148 | 0.937, 0.967 | 0.868 |
+| ss_n40_1v98 | 67.58 | 0.067 | 2.091 | 547 | 0.949, 0.967 | 0.868 |
+| ss_125_1v98 | 72.10 | 0.073 | 2.083 | 923 | 0.944, 0.966 | 0.868 |
+| ff_n40_1v62 | 68.27 | 0.101 | 1.725 | 551 | 0.929, 0.952 | 0.784 |
+| ff_125_1v62 | 67.13 | 0.088 | 1.708 | 892 | 0.920, 0.950 | 0.784 |
+| ff_n40_1v98 | 68.20 | 0.088 | 2.081 | 442 | 0.937, 0.955 | 0.784 |
+| ff_125_1v98 | 73.25 | 0.087 | 2.066 | 724 | 0.926, 0.950 | 0.785 |
 | row | at least 55 | at most 0.25 | at most 1.98 | | | |
 
-sndr_db and hold_error_lsb hold at all nine corners, the worst at ss_n40_1v62 with 5.7 dB and 0.15 LSB to spare. The 6.25 MS/s run is the worse one for the SNDR at every corner, by 0.2 to 1.9 dB. The boost ratio stays above 0.9 everywhere, least at ff_125_1v62, as the sizing found.
+sndr_db and hold_error_lsb hold at all nine corners, the worst at ss_n40_1v62 with 6.1 dB and 0.14 LSB to spare. The 6.25 MS/s run is the worse one for the SNDR at every corner, by 0.07 to 1.9 dB. The boost ratio stays above 0.9 everywhere, least at ff_125_1v62, as the sizing found. The full-scale gain of the array with the comparator on its top plate is 0.78 to 0.87, well below the plan's 0.85 to 0.9, because the re-sized comparator's input pair puts about 30 fF on the top plate.
 
-stress_v holds at tt and at 1.62 V, and misses by 0.09 to 0.11 V at the four 1.98 V corners. There the row's limit equals the supply, so a net that swings from rail to rail may not pass a rail at all. At those corners the nets of the control chain (hold1 to hold7) pass VDD or VSS by 0.03 to 0.11 V as their inverters switch, pgate by 0.04 to 0.07 V, and the well dips up to 0.06 V below VSS. Across the devices on the gate and the top plate the largest voltage at 1.98 V is 2.01 to 2.05 V, on M8 between the top plate and the gate. In the steady boosted phase these devices see 0.95 to 0.97 VDD, 1.88 to 1.92 V. We list the row as missed at the four corners. A CMOS gate's output passes its rail when its input switches, so the control chain cannot be brought under a limit equal to the supply, and the limit needs a decision on such transients.
+stress_v holds at tt and at 1.62 V, and misses by 0.09 to 0.11 V at the four 1.98 V corners. There the row's limit equals the supply, so a net that swings from rail to rail may not pass a rail at all. At those corners the nets of the control chain (hold1 to hold7) pass VDD or VSS by up to 0.05 to 0.11 V as their inverters switch, pgate by 0.04 to 0.06 V, and the well dips up to 0.03 V below VSS. Across the devices on the gate and the top plate the largest voltage at 1.98 V is 2.01 to 2.05 V, on M8 between the top plate and the gate. In the steady boosted phase these devices see 0.95 to 0.97 VDD, 1.88 to 1.92 V. We list the row as missed at the four corners. A CMOS gate's output passes its rail when its input switches, so the control chain cannot be brought under a limit equal to the supply, and the limit needs a decision on such transients.
 
 ### Hand comparisons
 
 These are held in tests/test_sampling_bench.py on the tt run of the sign-off run above (tests/fixtures/sampling_tt).
 
-- SNDR. The SNDR read from a least-squares sine fit of the same 64 held samples equals the spectral one (66.26 dB). The on-resistance changes by 19 ohm from one extreme of the swing to the other; as a change of the tracking lag R C dv/dt on 170 fF that distortion would stand 84 dB below the signal, and it would cancel between the sides. The held samples are 18 dB worse than that, so the switch's on-resistance does not set the SNDR. Their error is mostly the third harmonic (bin 29 of the 64-point record) at every corner. We did not trace it to a mechanism or compare it with a hand value, so this comparison is a bound, not a match.
-- Hold error. The feed-through of the open switches, 7.9e-4 of the differential input at 100 MHz, times the largest input change over a hold, is 0.082 LSB at tt. The leakage at the extremes drifts the held voltages by 0.028 LSB over a hold, which may add or take away. The run shows 0.075 LSB, within 0.082 plus or minus 0.028. At the other corners the feed-through estimate spreads from 0.63 to 1.71 times the measured drift, the most at ff and 125 C. It is a small-signal figure at the middle of the swing, and the open switch's capacitance changes over the swing.
-- Stress. While tracking, the gate and the top plate stand the boost above the input and the other inner nets at the input, at VDD or at VSS, so the devices on the two boosted nets see the boost, 0.960 VDD or 1.728 V at tt. The run's largest voltage across those devices is 1.852 V on M8, 0.124 V above it.
+- SNDR. The SNDR read from a least-squares sine fit of the same 64 held samples equals the spectral one (66.53 dB). The on-resistance changes by 15 ohm from one extreme of the swing to the other. As a change of the tracking lag R C dv/dt on about 200 fF, that distortion would stand 85 dB below the signal, and it would cancel between the sides. The held samples are 18 dB worse than that, so the switch's on-resistance does not set the SNDR. Their error is mostly the third harmonic (bin 29 of the 64-point record) at every corner. We did not trace it to a mechanism or compare it with a hand value, so this comparison is a bound, not a match.
+- Hold error. The feed-through of the open switches, 8.1e-4 of the differential input at 100 MHz, times the largest input change over a hold, is 0.084 LSB at tt. The difference of the two sides' leakage at the extremes drifts the held difference by 0.016 LSB over a hold, which may add or take away. The run shows 0.076 LSB, within 0.084 plus or minus 0.016. At the other corners the feed-through estimate spreads from 0.62 to 1.80 times the measured drift, the most at ff and 125 C. It is a small-signal figure at the middle of the swing, and the open switch's capacitance changes over the swing.
+- Stress. While tracking, the gate and the top plate stand the boost above the input and the other inner nets at the input, at VDD or at VSS, so the devices on the two boosted nets see the boost, 0.959 VDD or 1.727 V at tt. The run's largest voltage across those devices is 1.851 V on M8, 0.124 V above it.
 
 ## Generator notes
 
