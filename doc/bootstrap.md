@@ -56,7 +56,7 @@ We ran the command without `--extracted`, drew the cell, and then ran it with `-
 |---|---|---|---|
 | schematic | 9.25 | 0.9211 (ff_125_1v62, 1.6 V) | 15.3 |
 | extracted, first | 9.25 | 0.8318 (ff_125_1v62, 1.6 V) | 35.7 |
-| extracted, last | 14.79 | 0.9200 (ff_125_1v62, 1.6 V) | 38.8 |
+| extracted, settled with the 1.10 um switch | 14.79 | 0.9200 (ff_125_1v62, 1.6 V) | 38.8 |
 | extracted, comparator re-sized, switch 1.26 um | 14.85 | 0.9200 (ff_125_1v62, 1.6 V) | 39.1 |
 
 The capacitor is 450 fF. The extracted cell shares 2.5 times the charge of the schematic, which has neither the wiring of the gate and top plate nets nor the diffusion areas of the devices.
