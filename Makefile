@@ -23,7 +23,7 @@ LIMITS := cells/comparator.limits
 BOUNDARIES := $(patsubst tests/cases/sizes/boundary_%.sizes,comparator_%,$(wildcard tests/cases/sizes/boundary_*.sizes))
 
 # NETLISTS
-netlists: cells/comparator.spice $(BOUNDARIES:%=build/spice/%.spice) $(DAC_CELLS:%=build/dac/%.spice)
+netlists: cells/comparator.spice $(BOUNDARIES:%=build/spice/%.spice) $(DAC_CELLS:%=build/dac/%.spice) cells/bootstrap.spice
 
 # The netlister needs only the standard library, so a fault copy can rebuild
 # without the virtual environment.
@@ -32,6 +32,11 @@ cells/comparator.spice: cells/comparator.sizes $(LIMITS) segment_sizer/comparato
 
 build/spice/comparator_%.spice: tests/cases/sizes/boundary_%.sizes $(LIMITS) segment_sizer/comparator.py
 	$(PYTHON) -m segment_sizer.cli netlist comparator --sizes $< --limits $(LIMITS) --name comparator_$* --out $@
+
+# The size table comes from `segment-sizer size bootstrap`, which runs ngspice,
+# so it is committed and only the netlist is made here.
+cells/bootstrap.spice: cells/bootstrap.sizes segment_sizer/bootstrap.py
+	$(PYTHON) -m segment_sizer.cli netlist bootstrap --sizes $< --out $@
 
 # The compiler writes the netlist, GDS and LEF of one size together. It runs as a
 # module from the project's root so that a patched copy runs its own sources.
@@ -42,7 +47,7 @@ build/dac/cdac%.gds build/dac/cdac%.lef: build/dac/cdac%.spice
 	test -s $@
 
 # LAYOUTS
-layouts: build/gds/comparator.gds $(BOUNDARIES:%=build/gds/%.gds) $(DAC_CELLS:%=build/gds/%.gds)
+layouts: build/gds/comparator.gds $(BOUNDARIES:%=build/gds/%.gds) $(DAC_CELLS:%=build/gds/%.gds) build/gds/bootstrap.gds
 
 build/gds/cdac%.gds: build/dac/cdac%.gds
 	mkdir -p build/gds
@@ -57,11 +62,18 @@ define draw
 	test -s $@
 endef
 
-build/gds/comparator.gds: cells/comparator.sizes layout/comparator.tcl $(LIMITS)
+build/gds/comparator.gds: cells/comparator.sizes layout/comparator.tcl layout/common.tcl $(LIMITS)
 	$(call draw,comparator)
 
-build/gds/comparator_%.gds: tests/cases/sizes/boundary_%.sizes layout/comparator.tcl $(LIMITS)
+build/gds/comparator_%.gds: tests/cases/sizes/boundary_%.sizes layout/comparator.tcl layout/common.tcl $(LIMITS)
 	$(call draw,comparator_$*)
+
+build/gds/bootstrap.gds: cells/bootstrap.sizes layout/bootstrap.tcl layout/common.tcl
+	mkdir -p build/gds build/magic/bootstrap
+	rm -f $@
+	cd build/magic/bootstrap && SIZES=$(CURDIR)/$< GDS=$(CURDIR)/$@ \
+		$(MAGIC) $(CURDIR)/layout/bootstrap.tcl > magic.log 2>&1 || { tail -n 30 magic.log; exit 1; }
+	test -s $@
 
 # VIEWS
 views: $(DAC_CELLS:%=build/lef/%.lef)
