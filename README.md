@@ -2,7 +2,7 @@
 
 segment-sizer is a Python sizing tool and capacitor-array compiler for SAR ADCs on SKY130. It turns design equations into device sizes, writes the netlists and Magic layouts of the converter's cells, and carries them through the project's sign-off. It is proved on sar7, a 7-bit differential SAR ADC for a low-noise sensor digitiser beside a 1.8 V microcontroller (Vref 1.8 V, Vcm 0.9 V, at least 5 MS/s).
 
-The first cell in place is the double-tail comparator (doc/comparator.md). The rest of the converter is listed on signoff/pending until it is built.
+The cells in place are the double-tail comparator (doc/comparator.md), the capacitor DACs cdac5 to cdac8 (doc/dac.md) and the bootstrapped sampling switch (doc/bootstrap.md). The rest of the converter is listed on signoff/pending until it is built.
 
 ## Commands
 
@@ -10,7 +10,7 @@ On a fresh machine, from the project's root:
 
 | Command | What it does |
 |---|---|
-| `make` | creates the Python environment (.venv), regenerates the comparator's netlists from their size tables, compiles the capacitor DACs cdac5 to cdac8 (netlist, GDS and LEF) and builds every layout into build/ |
+| `make` | creates the Python environment (.venv), regenerates the netlists of the comparator and the sampling switch from their size tables, compiles the capacitor DACs cdac5 to cdac8 (netlist, GDS and LEF) and builds every layout into build/ |
 | `make check` | runs pytest, the dummy-ring check of the DAC layouts, the design equations against ngspice at tt and ss_125_1v62, then `signoff run signoff/sar7.toml` on what `make` built |
 | `make characterise` | long runs outside CI: transient noise of the extracted comparator by the probability-of-one method, the decision-time hand check and the design equations at all nine corners, whose figures go into doc/ |
 
@@ -35,4 +35,4 @@ On a fresh machine, from the project's root:
 | doc/ | design notes, the review table and run records |
 | tests/ | pytest; tests/cases for our own inputs, tests/fixtures for recorded tool output, tests/faults for planted faults |
 
-The comparator netlist is regenerated from its size table with `segment-sizer netlist comparator`, and `segment-sizer dac --bits N` compiles the N-bit capacitor DAC (5 to 8 bits). Design notes are in doc/: the design equations and their ngspice checks (equations.md, with the generated tables in equations_tables.md), the comparator (comparator.md), the capacitor DACs with their linearity bench and faults (dac.md), the review findings and how each is covered (design_review.rst), and the measured run times (runs.md).
+The comparator netlist is regenerated from its size table with `segment-sizer netlist comparator`, and `segment-sizer dac --bits N` compiles the N-bit capacitor DAC (5 to 8 bits). `segment-sizer size bootstrap` sizes the sampling switch and its boost capacitor with ngspice and writes cells/bootstrap.sizes, and `segment-sizer netlist bootstrap` writes its netlist. Design notes are in doc/: the design equations and their ngspice checks (equations.md, with the generated tables in equations_tables.md), the comparator (comparator.md), the capacitor DACs with their linearity bench and faults (dac.md), the sampling switch with its sampling bench and the stress attempts (bootstrap.md and bootstrap_stress_1.md to _3.md), the review findings and how each is covered (design_review.rst), and the measured run times (runs.md).
