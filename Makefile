@@ -3,7 +3,7 @@ VENV := .venv
 VENV_PYTHON := $(VENV)/bin/python
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlists layouts check test equations signoff characterise clean
+.PHONY: all netlists layouts check test equations signoff characterise size clean
 
 all: $(VENV)/done netlists layouts
 
@@ -74,6 +74,13 @@ characterise: all
 	$(VENV_PYTHON) -m segment_sizer.equations.check --pending signoff/pending --folder build/characterise/equations --tables doc/equations_tables.md
 	$(VENV_PYTHON) -m segment_sizer.equations.comparator_check --corner tt --fit-gamma --energy --folder build/characterise/comparator_tt
 	$(VENV_PYTHON) -m segment_sizer.analysis.characterise $(CHARACTERISE_POINTS) --jobs 4
+
+# SIZING
+# The optimiser rewrites cells/comparator.sizes and cells/comparator.spice from
+# cells/comparator.spec, with four ngspice processes at most, so neither all nor check
+# runs it. Its rounds and report go to build/optimise.
+size: $(VENV)/done
+	$(VENV_PYTHON) -m segment_sizer.cli size comparator --spec cells/comparator.spec --jobs 4
 
 clean:
 	rm -rf build
