@@ -178,10 +178,11 @@ def capacitance_deck(cm, vmid=None):
         ".control",
         "set num_threads=1",
         "op",
-        "let vtail = v(xdut.tail)",
+        # a vector belongs to the plot of its analysis, so the tail voltage is kept in a variable
+        "set tail_v = $&v(xdut.tail)",
         f"ac lin 1 {CAPACITANCE_FREQUENCY:g} {CAPACITANCE_FREQUENCY:g}",
         f"let cin = -imag(i(einp))/(2*pi*{CAPACITANCE_FREQUENCY:g}*0.5)",
-        "echo input_capacitance tail $&vtail cin $&cin",
+        "echo input_capacitance tail $tail_v cin $&cin",
         ".endc",
         ".end",
     ]
