@@ -185,6 +185,18 @@ def test_refinement_chooses_the_least_energy_that_meets():
         result.rounds[0].sizes["input"].w * result.rounds[0].sizes["input"].nf
 
 
+@pytest.mark.parametrize("energies, chosen", [((170e-15, 150e-15), 2), ((150e-15, 170e-15), 1)])
+def test_refinement_takes_the_least_energy_in_both_orders(energies, chosen):
+    # both rounds meet below the band, so the refinement runs on to the count
+    spec = read_spec(ngspice_count=18)
+    figures = iter([verified([0.5e-3] * 3, [2e-9] * 3, energy=300e-15)]
+                   + [verified([0.7e-3, 0.6e-3, 0.5e-3], [3e-9] * 3, energy=energy) for energy in energies])
+    result = optimiser.optimise(spec, StandIn(), list(CORNERS), LIMITS, start_table(),
+                                lambda sizes, number: next(figures))
+    assert len(result.rounds) == 2 and not result.accepted
+    assert result.chosen.number == chosen
+
+
 def test_refinement_that_never_meets_fails():
     spec = read_spec(ngspice_count=12)
 

@@ -13,16 +13,16 @@ The first stage is an integrating preamplifier. While CLK is low, M4 and M5 prec
 | Q, QB | output | decision, held while CLK is low |
 | VDD, VSS | supply | 1.62 to 1.98 V |
 
-The sizes are kept in cells/comparator.sizes, from which `segment-sizer netlist comparator` writes cells/comparator.spice and layout/comparator.tcl draws the layout.
+The sizes are kept in cells/comparator.sizes, which the optimiser writes (Sizing, below). From it `segment-sizer netlist comparator` writes cells/comparator.spice and layout/comparator.tcl draws the layout.
 
 | Group | Devices | Type | W per finger (um) | L (um) | Fingers |
 |---|---|---|---|---|---|
-| input | M1, M2 | nfet_01v8 | 5.00 | 0.15 | 4 |
-| tail | M3 | nfet_01v8 | 1.00 | 0.15 | 1 |
+| input | M1, M2 | nfet_01v8 | 1.565 | 0.15 | 4 |
+| tail | M3 | nfet_01v8 | 0.46 | 0.155 | 1 |
 | precharge | M4, M5 | pfet_01v8 | 0.42 | 0.15 | 1 |
 | clock_n, clock_p | M6, M7 | nfet_01v8, pfet_01v8 | 0.42, 0.84 | 0.15 | 1 |
-| latch_tail | M8 | pfet_01v8 | 1.00 | 0.15 | 2 |
-| latch_p, latch_n | M9 to M12 | pfet_01v8, nfet_01v8 | 0.84 | 0.15 | 1 |
+| latch_tail | M8 | pfet_01v8 | 0.62 | 0.15 | 2 |
+| latch_p, latch_n | M9 to M12 | pfet_01v8, nfet_01v8 | 0.49, 0.84 | 0.15 | 1 |
 | pulldown | M13, M14 | nfet_01v8 | 0.70 | 0.15 | 1 |
 | buffer_n, buffer_p | M15 to M18 | nfet_01v8, pfet_01v8 | 0.84 | 0.15 | 1 |
 | sr_n, sr_p | M19 to M26 | nfet_01v8, pfet_01v8 | 0.84 | 0.15 | 1 |
@@ -31,7 +31,68 @@ The layout places every group but input, tail and latch_tail as a single finger,
 
 ## Sizing
 
-The comparator is sized by hand from first-order numbers and then stepped with the noise bench on Magic extractions of each candidate. Noise is worst at 125 C and at the top of the common-mode range, and the decision time is worst at ss, -40 C and the bottom of it.
+The sizes come from `segment-sizer size comparator --spec cells/comparator.spec`, which `make size` runs. It looks for the least energy per comparison at tt and 0.9 V that keeps the noise and decision rows with margin, and it writes cells/comparator.sizes and cells/comparator.spice, each with a first line that names the command. Neither `make` nor CI runs it. A spec that no size within the limits meets, or a spec file that is missing or cannot be read, ends the command with a message and exit status 1, and both files are left as they were.
+
+cells/comparator.spec holds the limits, margins, variables and counts.
+
+| Entry | Value |
+|---|---|
+| noise | sigma_mv at most 1.0 mV at every corner and at 0.6525, 0.725, 0.8, 0.86, 0.9 and 0.925 V, sized into the band 0.80 to 0.90 mV (10 to 20 % margin) with an aim of 0.88 mV |
+| decision time | decision_ns at most 5.0 ns at every corner over the same common modes, accepted up to 4.5 ns, with an aim of 4.4 ns |
+| objective | energy per comparison at tt and 0.9 V |
+| variables | w, l and fingers of input, tail and latch_tail, w and l of precharge and latch_p, within cells/comparator.limits, with the pair's fingers in steps of 4 |
+| counts | 600 size tables on the equations, 90 ngspice runs |
+
+The decision row of signoff/sar7.toml holds 5 ns at all nine corners, so the spec holds it there too, not only at ss, -40 C, 1.62 V. Groups outside the variables keep the sizes of the starting table, which is the table in cells/comparator.sizes when the command starts.
+
+### Equation stage
+
+The fast model is the design equations (doc/equations.md) on the device tables in build/devices, with the extracted wiring of the hand-sized layout (WIRING in segment_sizer/equations/comparator.py). The noise is the equations' sigma with the preamplifier, reset and second-stage parts, at each of the six common modes. For the decision time the node equations run on past Ta until the higher latch output reaches VDD/2, and the output inverter and the SR latch are added, each moving its load by VDD/2 with its device's current at a gate of 0.75 VDD.
+
+scipy's COBYLA minimises the energy over the widths and lengths, each on a log scale between its limits, with the finger counts held. The constraints are the noise and decision time at every common mode of the corners that come within 75 % of their aim, and always the worst corner of each. The result is rounded to the 0.005 um grid, moved back inside the aims a grid step at a time where rounding broke one, and then walked down a grid step at a time while the energy falls and every aim holds. After that each finger count is stepped once either way with the group's total width kept, and a step that lowers the energy and still meets is followed by another continuous stage. A group that misses with its width at the top of its range gets one step more fingers. A table that misses at a corner outside the constraints adds that corner, and the stage repeats, three times at most.
+
+We use COBYLA because COBYQA, started from a table that missed its aims in the stand-in case of tests/test_optimise.py, shrank its trust region to the end and returned the starting point.
+
+### Refinement with ngspice
+
+Each table chosen by the equation stage is drawn with layout/comparator.tcl, extracted with `signoff extract` and run through benches/noise.sp and the energy deck of the comparator check (segment_sizer/equations/comparator_check.py) at all nine corners, four ngspice processes at a time. That is 18 ngspice runs a table. The starting table goes through the same runs first, as the reference.
+
+After each table the equation stage runs again from it with that table's extracted wiring and two corrections per corner. ngspice's worst sigma over the equations' becomes a factor on the noise, and ngspice's longest decision time less the equations' is added to the decision time. The refinement stops at the first table whose worst sigma lies in the band with every decision time within 4.5 ns, or before a round would pass the count. The table with the least ngspice energy at tt among those in the band is written, or among those that meet when none lies in the band.
+
+tests/test_optimise.py runs the same code on a stand-in for the equations whose optimum is known in closed form (tests/optimise_cases.py). It reaches that optimum from three starting tables, keeps every table it evaluates within the limits with the pair's fingers in fours, classes a spec 1 % past the least reachable noise or decision time as infeasible and one 1 % short of it as feasible, and checks the refinement's choice and count with recorded figures in place of ngspice. The command fails on a missing or garbled spec and on specs with a 0.01 mV noise limit or a 0.01 ns decision time, and leaves both files as they were.
+
+### Run
+
+The committed table was made by `make size` on the tree of commit a976aac, started from the hand-sized table, and committed as 2c3e3e5. The run evaluated 301 size tables on the equations (1864 runs of one table at one corner) of the 600 allowed, and made 54 ngspice runs of the 90 allowed, 18 for the starting table and 18 for each of two rounds. It took 17.7 minutes of wall time and 23.6 CPU-minutes (user and system time of `make size` with its ngspice, Magic and extraction processes). The two equation stages took about 5 and 9 minutes, and each table's 18 ngspice runs about a minute.
+
+| Round | Input pair (W x fingers) | Tail (W, L) | Latch tail (W x fingers) | latch_p (W) | Predicted worst sigma (mV) | ngspice worst sigma (mV) | Predicted longest decision (ns) | ngspice longest decision (ns) | ngspice energy at tt (fJ) |
+|---|---|---|---|---|---|---|---|---|---|
+| 1 | 1.70 x 4 | 0.61, 0.15 | 0.42 x 2 | 0.42 | 0.877 (ff_125_1v62) | 1.010 (ff_125_1v62) | 4.40 (ss_n40_1v98) | 4.18 (ss_n40_1v98) | 187.3 |
+| 2 | 1.565 x 4 | 0.46, 0.155 | 0.62 x 2 | 0.49 | 0.878 (ff_125_1v62) | 0.822 (ff_125_1v62) | 4.40 (ss_n40_1v98) | 4.42 (ss_n40_1v98) | 194.6 |
+
+Round 1 is the optimum of the equations alone. ngspice found it 15 % noisier than predicted at ff_125_1v62, past the accepted 0.9 mV. Round 2 is the optimum with round 1's corrections and wiring. It moves width from the pair and the tail into the latch tail and latch_p, and at ff_125_1v62 the second-stage part fell from 0.736 to 0.455 mV. The preamplifier part stayed at 0.67 mV, since the smaller tail lengthens the window from 103 to 129 ps and makes up for the narrower pair. It lies in the band and was written. At the nine corners the equations put the noise of both tables 7 to 21 % low and the decision time within 10 % either way.
+
+The table below sets the starting table beside the sized one. Before and after are the ngspice runs of the `make size` run above, and the sized table's noise and decision time are also those of the sign-off run of commit 2c3e3e5 (Results, below), to every digit shown. The equations are the equation model alone on the sized table, with the hand layout's wiring and no correction. Energy is per comparison, from VDD and the clock at 0.9 V, sigma is the worst over the six common modes (0.925 V at every corner after) and the decision time is the longest.
+
+| Corner | Energy before (fJ) | Energy after, equations (fJ) | Energy after (fJ) | Sigma before (mV) | Sigma after, equations (mV) | Sigma after (mV) | Decision before (ns) | Decision after, equations (ns) | Decision after (ns) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 305.2 | 172.3 | 194.6 | 0.428 | 0.522 | 0.577 | 0.85 | 1.27 | 1.25 |
+| ss_n40_1v62 | 229.5 | 135.6 | 144.8 | 0.380 | 0.499 | 0.581 | 2.25 | 4.27 | 4.08 |
+| ss_125_1v62 | 279.5 | 145.9 | 170.9 | 0.620 | 0.709 | 0.759 | 1.04 | 1.30 | 1.38 |
+| ss_n40_1v98 | 349.9 | 203.5 | 231.1 | 0.295 | 0.380 | 0.450 | 2.29 | 4.64 | 4.42 |
+| ss_125_1v98 | 417.7 | 214.0 | 268.2 | 0.480 | 0.561 | 0.639 | 0.94 | 1.27 | 1.30 |
+| ff_n40_1v62 | 224.8 | 136.0 | 143.4 | 0.407 | 0.522 | 0.603 | 0.69 | 1.26 | 1.20 |
+| ff_125_1v62 | 281.3 | 144.1 | 177.8 | 0.703 | 0.767 | 0.822 | 0.62 | 0.72 | 0.80 |
+| ff_n40_1v98 | 333.9 | 201.7 | 226.0 | 0.332 | 0.394 | 0.485 | 0.62 | 1.27 | 1.20 |
+| ff_125_1v98 | 420.5 | 210.7 | 280.8 | 0.536 | 0.598 | 0.664 | 0.54 | 0.70 | 0.73 |
+
+The equations' decision time at ss_n40_1v98 (4.64 ns) is past the 4.4 ns aim because it is the prediction of the equations alone with the hand layout's wiring, while round 2 was chosen with round 1's corrections and wiring.
+
+The energy per comparison falls by 32 to 39 % at every corner. The equations put it 5 to 25 % below ngspice, most at 125 C and 1.98 V, and they leave out the crowbar current of the latch and the inverters. The starting table's own runs differ from the sign-off run of commit 9fc0f3d (Results of that commit) by -3 to +4 % in sigma, 0.703 against 0.676 mV at ff_125_1v62, on the layout that the generator draws now. We have not traced that difference.
+
+### Hand-sized starting table
+
+The optimiser's starting table is the hand design of commit 9fc0f3d. It was sized from first-order numbers and then stepped with the noise bench on Magic extractions of each candidate. Noise is worst at 125 C and at the top of the common-mode range, and the decision time is worst at ss, -40 C and the bottom of it.
 
 - The preamplifier contributes sigma^2 = 8 kT gamma / gm / (2 T) by equations (2) and (3) of the partial Vcm-switching paper, with T the time over which the pair integrates. T = C dV / Id from the discharge of the Di nodes, so gm T = (gm/Id) C dV. At tt and 0.9 V the extracted cell has gm = 1.65 mS and Id = 97 uA (gm/Id = 17.1), a dip capacitance of 12.9 fF and dV = VDD less the trip point = 0.66 V. That gives a discharge time of 88 ps, and the bench measures a window of 124 ps because the pair keeps integrating while the pulldowns hand the split over (Noise bench, below).
 - The second stage is referred to the input through the Di split that the pulldowns see while they release the latch outputs. A wider pair adds drain capacitance to the Di nodes and lowers its current density. The Di nodes then fall more slowly through the pulldowns' active range, so the latch averages its own noise over a longer handoff, and the split it sees has grown further with the higher gm/Id. Both the preamplifier term and the second-stage term fall.
@@ -52,13 +113,13 @@ The first design (pair 1.25 x 4) was signed off at 0.82 mV with the preamplifier
 | 1.25 x 16 | 1.00 x 2 | 0.662 | 0.481 | 3.16 |
 | 5.00 x 4 | 1.00 x 2 | 0.703 | 0.528 | 2.29 |
 
-The last row is the design. The 1.25 x 16 pair is as quiet, but its 32 extracted fingers make the noise run about a quarter slower, and the 5.00 x 4 pair keeps the device count of the first design and decides faster at ss_n40_1v98. A weaker latch tail made the second stage noisier and a stronger one changed little, so the tail and the latch tail stay as they were.
+The last row is the hand design. The 1.25 x 16 pair is as quiet, but its 32 extracted fingers make the noise run about a quarter slower, and the 5.00 x 4 pair keeps the device count of the first design and decides faster at ss_n40_1v98. A weaker latch tail made the second stage noisier and a stronger one changed little, so the tail and the latch tail stay as they were.
 
 ## Layout
 
 layout/comparator.tcl draws every finger with the kit's device generators and routes with plain paint. With a finger count that is a multiple of 4 the input pair is laid out in common centroid in two columns with dummies at every end; any other count is drawn as one row with a dummy at each end. The pulldowns sit directly above the pair's drains, and the precharge devices sit beside them in their own n-well rings, so dip and din stay short. The latch, the output inverters and the SR latch follow upward, and the two halves mirror each other net for net. A substrate ring surrounds every NMOS region and an n-tap ring every PMOS region. All ports are labelled on metal in the top cell, and dip, din, outp and outn carry plain labels so that the bench can probe them.
 
-In the sign-off run below the extracted wiring capacitance is 2.42 fF on each Di node, 3.65 fF on each latch output and 2.56 fF on Q and QB, with the two halves within 0.5 %, and 3.96 fF on the tail. sn and rn differ (2.40 and 2.77 fF) because the clock inverter sits on one side. The cell measures 300.5 um2.
+In the sign-off run below the extracted wiring capacitance of the sized table is 1.87 fF on each Di node, 3.72 fF on each latch output and 2.57 fF on Q and QB, with the two halves within 0.5 %, and 2.06 fF on the tail. sn and rn differ (2.42 and 2.78 fF) because the clock inverter sits on one side. The cell measures 168.8 um2, against 300.5 um2 for the hand-sized table in the sign-off run of commit 9fc0f3d.
 
 ### Accepted sizes
 
@@ -143,27 +204,31 @@ The post script (segment_sizer/analysis/noise.py with segment_sizer/analysis/pro
 | sigma_09_mv | preamplifier part alone at 0.9 V |
 | sigma_hand_mv | equations (2) and (3) of the partial Vcm-switching paper at 0.9 V, with gamma = 1, gm from the same run and Ta as the window |
 
-One noise run at tt takes 11.8 to 12.5 CPU-s at one thread (about 0.21 CPU-minutes), run alone from its folder of the sign-off run below. The bench and design before it took 9.1 to 9.8 CPU-s, run the same way and at the same time from the tt folder of the main checkout's sign-off run at commit 02ad656.
+One noise run at tt of the hand-sized table takes 11.8 to 12.5 CPU-s at one thread (about 0.21 CPU-minutes), run alone from its folder of the sign-off run of commit 9fc0f3d. The bench and design before it took 9.1 to 9.8 CPU-s, run the same way and at the same time from the tt folder of the main checkout's sign-off run at commit 02ad656.
 
 ## Results
 
-All figures below come from the whole `signoff run signoff/sar7.toml` made in the working tree that became commit 9fc0f3d, on Magic's extraction (per-corner values from build/signoff/sar7/spec/noise). Half an LSB is 11.95 mV. The parts are those of the worst common mode, and the window is the preamplifier window T there.
+All figures below come from the whole `signoff run signoff/sar7.toml` made on commit 2c3e3e5, the sized table, on Magic's extraction (per-corner values read from build/signoff/sar7/spec/noise with the bench's post). Half an LSB is 11.95 mV. The parts are those of the worst common mode, and the window is the preamplifier window T there. The same table for the hand-sized design is in this file at commit 9fc0f3d.
 
 | Corner | sigma_mv | Worst at (V) | Preamplifier (mV) | Reset (mV) | Second stage (mV) | Window (ps) | Least gain | Least Ta (ps) | decision_ns | sigma_hand_mv |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 0.428 | 0.925 | 0.335 | 0.051 | 0.262 | 114 | 9.1 | 166 | 0.85 | 0.240 |
-| ss_n40_1v62 | 0.379 | 0.925 | 0.303 | 0.047 | 0.223 | 131 | 10.4 | 218 | 2.28 | 0.200 |
-| ss_125_1v62 | 0.613 | 0.925 | 0.474 | 0.092 | 0.377 | 139 | 5.1 | 230 | 1.04 | 0.322 |
-| ss_n40_1v98 | 0.295 | 0.925 | 0.262 | 0.032 | 0.133 | 159 | 12.7 | 195 | 2.31 | 0.191 |
-| ss_125_1v98 | 0.477 | 0.925 | 0.405 | 0.064 | 0.245 | 165 | 5.8 | 196 | 0.95 | 0.317 |
-| ff_n40_1v62 | 0.414 | 0.925 | 0.288 | 0.045 | 0.294 | 72 | 10.6 | 129 | 0.68 | 0.191 |
-| ff_125_1v62 | 0.676 | 0.9 | 0.451 | 0.087 | 0.496 | 94 | 5.3 | 146 | 0.62 | 0.321 |
-| ff_n40_1v98 | 0.342 | 0.925 | 0.247 | 0.030 | 0.235 | 87 | 12.8 | 114 | 0.61 | 0.181 |
-| ff_125_1v98 | 0.520 | 0.925 | 0.385 | 0.061 | 0.344 | 105 | 6.4 | 126 | 0.54 | 0.311 |
+| tt | 0.577 | 0.925 | 0.504 | 0.081 | 0.268 | 170 | 9.6 | 222 | 1.25 | 0.361 |
+| ss_n40_1v62 | 0.581 | 0.925 | 0.462 | 0.079 | 0.343 | 202 | 10.3 | 303 | 4.08 | 0.313 |
+| ss_125_1v62 | 0.759 | 0.925 | 0.670 | 0.121 | 0.335 | 219 | 7.4 | 316 | 1.38 | 0.460 |
+| ss_n40_1v98 | 0.450 | 0.925 | 0.412 | 0.056 | 0.172 | 236 | 12.2 | 284 | 4.42 | 0.291 |
+| ss_125_1v98 | 0.639 | 0.925 | 0.583 | 0.087 | 0.247 | 255 | 9.0 | 299 | 1.30 | 0.432 |
+| ff_n40_1v62 | 0.603 | 0.925 | 0.464 | 0.080 | 0.377 | 112 | 9.8 | 171 | 1.20 | 0.313 |
+| ff_125_1v62 | 0.822 | 0.925 | 0.672 | 0.130 | 0.455 | 129 | 6.6 | 189 | 0.80 | 0.480 |
+| ff_n40_1v98 | 0.485 | 0.925 | 0.419 | 0.059 | 0.239 | 132 | 11.6 | 162 | 1.20 | 0.292 |
+| ff_125_1v98 | 0.664 | 0.925 | 0.582 | 0.095 | 0.306 | 154 | 8.1 | 181 | 0.73 | 0.452 |
 
-The noise row holds at every corner with at least 32 % margin, the worst being 0.676 mV at ff_125_1v62. With the second stage in, the worst common mode is now the top of the range at every corner, where the pair integrates for the shortest time and the gain is least. In the 40-sample Monte Carlo at tt, sigma_mv ranges from 0.398 to 0.570 mV (sample 37, at 0.6525 V) and the longest decision time is 0.96 ns. The static offset at 0.9 V has a standard deviation of 4.0 mV (from -8.7 to 9.6 mV). The dynamic offset over the range is at most 0.21 mV (median 0.05 mV), so the stretch row on it is met.
+The noise row holds at every corner with at least 18 % margin, the worst being 0.822 mV at ff_125_1v62, and the decision row with 0.58 ns to spare, the longest being 4.42 ns at ss_n40_1v98. The worst common mode is the top of the range at every corner. DRC, LVS and extraction passed for all four cells, and the quarter-width fault was caught (Fault, below).
 
-tests/test_noise.py holds the recorded tt run in tests/fixtures/noise_tt to four hand values at 0.9 V, each to a band that exposes a factor of 2.
+The noise_mc row was not measured. In the 40-sample Monte Carlo at tt the bench's post gave no value for samples 8 and 25, so the spec check ended in an error and the run in SIGNOFF FAIL. In both samples the post stopped at 0.6525 V because the reference's latch split passed 50 mV too soon after the last output kick at Ta (81 and 21 ps after it, where 2.1 kick widths, 86 and 92 ps, are needed). The kicks are Ta/20 wide, and the sized pair and tail integrate for about 0.8 ns at tt and 0.6525 V, against 0.44 ns for the hand-sized table, so the post needs a longer quiet stretch after Ta than the reference's placement on the trip point gives under those two draws. This is a limit of the probes of benches/noise.sp and segment_sizer/analysis/probes.py rather than a noise figure. The other 38 samples range from 0.561 to 0.688 mV (sample 14, at 0.6525 V) and the longest decision time is 1.43 ns.
+
+The smaller pair and latch raise the offset. The static offset at 0.9 V has a standard deviation of 10.0 mV over the 38 samples (from -25.6 to 25.8 mV), against 4.0 mV for the hand-sized table. The dynamic offset over the range reaches 1.18 mV (sample 15, median 0.40 mV), so two of the 38 samples miss the 1 mV of the stretch row on it. The optimiser holds neither offset.
+
+tests/test_noise.py holds the recorded tt run of the hand-sized table in tests/fixtures/noise_tt to four hand values at 0.9 V, each to a band that exposes a factor of 2.
 
 | Figure | Bench | Hand value | Ratio | Band |
 |---|---|---|---|---|
@@ -243,6 +308,19 @@ benches/comparator_noise.inc holds the sources as one subcircuit that any deck c
 
 The values shown are those of the tt run above (build/characterise/tt_devices_0.9/report.json lists every point's). The steps start ts/3 late so that none falls on a clock edge, where ngspice stops with a timestep too small.
 
+## Input capacitance
+
+The DAC's top plate sees the gate of the input pair on each side. `make size` measures it on the extracted sized table at tt and 0.9 V with a 1 MHz differential input (capacitance_deck in segment_sizer/optimise/simulate.py), once with CLK held low and once with CLK high and both Di nodes held at the mid-integration point. Beside it are the device tables' gate capacitance of one side of the pair and the extracted wiring on INP, 3.92 fF, in which the INP to INN coupling counts twice as a differential input sees it.
+
+| Phase | ngspice on the extraction (fF per side) | Device tables and wiring (fF per side) |
+|---|---|---|
+| tracking, CLK low | 8.79, with the common source at 0.708 V in the DC solution | 9.46 (5.54 and 3.92), with the common source where a 4 ns reset leaves it |
+| evaluating | 11.05 | 11.06 (7.15 and 3.92) |
+
+Over 0.6525 to 0.925 V at tt the device tables give the pair's gate 5.54 to 5.63 fF while tracking and 6.63 to 7.18 fF while evaluating, the most at the top of the range.
+
+The DAC compiler's plan (EXTERNAL_LOAD in segment_sizer/dac/plan.py) takes 8 fF for the comparator and the sampling switch together, about 6 fF of it for the comparator. The sized comparator alone presents 8.8 fF per side while tracking and 11.1 fF while evaluating, 2.8 to 5.1 fF more than its share and more than the whole 8 fF before the switch is counted. The extracted wiring is most of the excess, so the top-plate gain of the plan must be recomputed with these figures.
+
 ## Fault
 
-tests/faults/quarter_input_pair.patch cuts the input pair to a quarter of its width, from 5.00 to 1.25 um a finger, which is the first design's pair. In the same sign-off run it raised sigma_mv to 1.425 mV at ff_125_1v62 (1.236 at ss_125_1v62, 1.199 at ff_n40_1v62, 1.040 at ff_125_1v98, all at 0.925 V), so the noise row failed at four corners and the fault was caught.
+tests/faults/quarter_input_pair.patch cuts the input pair to a quarter of its width. A quarter of the sized 1.565 um finger would be under the kit's 0.42 um, so the patch keeps the finger width and cuts the fingers from 4 to 1, which the generator draws as one row with a dummy at each end. In the sign-off run of commit 2c3e3e5 it raised sigma_mv to 1.121 mV at ff_125_1v62 and 1.040 mV at ss_125_1v62 (0.713 to 0.964 mV at the other corners, all at 0.925 V), so the noise row failed at two corners and the fault was caught. The fault also leaves the comparator without a decision within 10 ns at ss_n40_1v62 and ss_n40_1v98, which the fault's run reports but does not judge, because it simulates the noise row alone.
