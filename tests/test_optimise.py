@@ -8,6 +8,7 @@ from segment_sizer import comparator as cells
 from segment_sizer import kit
 from segment_sizer.cli import main
 from segment_sizer.optimise import comparator as optimiser
+from segment_sizer.optimise import model
 from segment_sizer.optimise import simulate
 from segment_sizer.optimise import spec as specs
 
@@ -97,6 +98,26 @@ def test_start_outside_the_fingers_step_fails():
 def test_infeasible_specs_fail(name, message):
     with pytest.raises(optimiser.Infeasible, match=message):
         optimiser.optimise(read_spec(name), StandIn(), list(CORNERS), LIMITS, start_table())
+
+
+class Failing(StandIn):
+    """The stand-in whose typical corner cannot be evaluated with a wide tail, as the equations
+    cannot when the latch never regenerates."""
+
+    def corner(self, sizes, corner_name, noise_cm=(), decision_cm=()):
+        if corner_name == "tt" and sizes["tail"].w > 2.0:
+            raise model.ModelError("tt: the balanced latch does not regenerate within 10 ns")
+        return super().corner(sizes, corner_name, noise_cm, decision_cm)
+
+
+def test_infeasible_spec_that_the_equations_cannot_evaluate_fails():
+    with pytest.raises(optimiser.Infeasible, match="no size within the limits meets .*infeasible_decision.spec"):
+        optimiser.optimise(read_spec("infeasible_decision"), Failing(), list(CORNERS), LIMITS, start_table())
+
+
+def test_starting_table_that_the_equations_cannot_evaluate_fails():
+    with pytest.raises(optimiser.OptimiseError, match="cannot evaluate the starting table: tt: the balanced latch"):
+        optimiser.optimise(read_spec(), Failing(), list(CORNERS), LIMITS, start_table(tail_w=3.0))
 
 
 def fixed_fingers(tmp_path, noise_mv, decision_ns):

@@ -14,6 +14,7 @@ from . import spec as specs
 
 ACTIVE = 0.75  # of its target, above which a corner's constraint enters the continuous stage
 FAILED = 10.0  # objective and constraints of a table that the equations cannot evaluate
+ENERGY_SCALE = 100e-15  # J, divides the objective when the starting table cannot be evaluated
 INITIAL_RADIUS = 0.1  # of a variable's normalised range
 FINAL_RADIUS = 3e-3
 STAGE_ROUNDS = 3  # widenings of the active corners before a table that misses is given up
@@ -218,7 +219,10 @@ def continuous(problem, start, varying, noise_corners, decision_corners):
     spec = problem.spec
     if not varying or problem.remaining < 2 * len(varying) + 2:
         return start
-    reference = problem.assess(start, noise_corners, decision_corners).energy
+    try:
+        reference = problem.assess(start, noise_corners, decision_corners).energy
+    except model.ModelError:
+        reference = ENERGY_SCALE
     tried = {}
 
     def table(x):
@@ -307,7 +311,10 @@ def polished(problem, sizes, varying, noise_corners, decision_corners):
 
 def finger_moves(problem, sizes, fingers, limits, noise_corners, decision_corners):
     """The best table one finger step away, with each group's total width kept, or None."""
-    here = problem.assess(sizes, noise_corners, decision_corners)
+    try:
+        here = problem.assess(sizes, noise_corners, decision_corners)
+    except model.ModelError:
+        return None
     if not problem.meets(here):
         # A table that misses with a group at its widest finger can grow only by more fingers.
         for count in fingers:
@@ -349,8 +356,12 @@ def model_stage(problem, start):
     spec = problem.spec
     varying, fingers = variables(spec, problem.limits)
     sizes = start
-    full = problem.assess(sizes)
+    try:
+        full = problem.assess(sizes)
+    except model.ModelError as error:
+        raise OptimiseError(f"the equations cannot evaluate the starting table: {error}") from None
     noise_corners, decision_corners = problem.active(full)
+    failure = None
     for _ in range(STAGE_ROUNDS):
         for passes in range(FINGER_PASSES + 1):
             sizes = continuous(problem, sizes, varying, noise_corners, decision_corners)
@@ -362,12 +373,23 @@ def model_stage(problem, start):
             if moved is None:
                 break
             sizes = moved
-        full = problem.assess(sizes)
+        try:
+            full, failure = problem.assess(sizes), None
+        except model.ModelError as error:
+            # a corner outside the constraints fails on this table, so every corner joins them
+            failure = str(error)
+            noise_corners = decision_corners = list(problem.corner_names)
+            if problem.remaining <= 0:
+                break
+            continue
         if problem.meets(full) or problem.remaining <= 0:
             break
         more_noise, more_decision = problem.active(full)
         noise_corners = sorted(set(noise_corners) | set(more_noise), key=problem.corner_names.index)
         decision_corners = sorted(set(decision_corners) | set(more_decision), key=problem.corner_names.index)
+    if failure is not None:
+        raise Infeasible(f"no size within the limits meets {spec.source} after {problem.evaluations} model "
+                         f"evaluations: the equations cannot evaluate the closest table found ({failure})")
     if not problem.meets(full):
         sigma, sigma_corner = full.worst_sigma()
         decision, decision_corner = full.worst_decision()
