@@ -61,6 +61,8 @@ After each table the equation stage runs again from it with that table's extract
 
 tests/test_optimise.py runs the same code on a stand-in for the equations whose optimum is known in closed form (tests/optimise_cases.py). It reaches that optimum from three starting tables, keeps every table it evaluates within the limits with the pair's fingers in fours, classes a spec 1 % past the least reachable noise or decision time as infeasible and one 1 % short of it as feasible, and checks the refinement's choice and count with recorded figures in place of ngspice. The command fails on a missing or garbled spec and on specs with a 0.01 mV noise limit or a 0.01 ns decision time, and leaves both files as they were.
 
+With the real equations, cells/comparator.spec with its noise limit set to 0.01 mV ended after 149 model evaluations and 7.5 CPU-minutes with "no size within the limits meets ... the equations cannot evaluate the closest table found (ss_n40_1v62: the balanced latch does not regenerate within 10 ns)" and exit status 1, on commit 5192984, and left both files unchanged.
+
 ### Run
 
 The committed table was made by `make size` on the tree of commit a976aac, started from the hand-sized table, and committed as 2c3e3e5. The run evaluated 301 size tables on the equations (1864 runs of one table at one corner) of the 600 allowed, and made 54 ngspice runs of the 90 allowed, 18 for the starting table and 18 for each of two rounds. It took 17.7 minutes of wall time and 23.6 CPU-minutes (user and system time of `make size` with its ngspice, Magic and extraction processes). The two equation stages took about 5 and 9 minutes, and each table's 18 ngspice runs about a minute.
