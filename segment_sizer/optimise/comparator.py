@@ -112,7 +112,7 @@ def fitting(sizes, limits, spec):
 
 @dataclass
 class Corrections:
-    """What ngspice showed beyond the equations at the last verified table."""
+    """What ngspice showed beyond the equations at the last simulated table."""
     noise: dict = field(default_factory=dict)  # corner to ngspice over the equations, worst common modes
     decision: dict = field(default_factory=dict)  # corner to the seconds ngspice adds
 
@@ -426,7 +426,7 @@ class Result:
 
 
 def verdict(spec, verified):
-    """Whether a verified table meets the limits less their margins, and whether it lies in the noise band."""
+    """Whether a simulated table meets the limits less their margins, and whether it lies in the noise band."""
     meets = verified.worst_sigma <= spec.noise_accept and verified.worst_decision <= spec.decision_accept
     return meets, meets and verified.worst_sigma >= spec.noise_floor
 
@@ -518,7 +518,7 @@ def fast_model(corners, jobs):
 
 
 def size(spec_path, start_path, limits_path, folder, jobs, equations_only=False, origin=None):
-    """Reads the spec and the starting table, optimises and verifies, and returns what the report needs."""
+    """Reads the spec and the starting table, optimises and simulates, and returns what the report needs."""
     corners = spice.corners()
     spec = specs.read(spec_path, corners)
     limits = cells.read_limits(limits_path)
