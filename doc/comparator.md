@@ -61,7 +61,7 @@ After each table the equation stage runs again from it with that table's extract
 
 tests/test_optimise.py runs the same code on a stand-in for the equations whose optimum is known in closed form (tests/optimise_cases.py). It reaches that optimum from three starting tables, keeps every table it evaluates within the limits with the pair's fingers in fours, classes a spec 1 % past the least reachable noise or decision time as infeasible and one 1 % short of it as feasible, and checks the refinement's choice and count with recorded figures in place of ngspice. The command fails on a missing or garbled spec and on specs with a 0.01 mV noise limit or a 0.01 ns decision time, and leaves both files as they were.
 
-With the real equations, cells/comparator.spec with its noise limit set to 0.01 mV ended after 149 model evaluations and 7.5 CPU-minutes with "no size within the limits meets ... the equations cannot evaluate the closest table found (ss_n40_1v62: the balanced latch does not regenerate within 10 ns)" and exit status 1, on commit 5192984, and left both files unchanged.
+With the real equations, cells/comparator.spec with its noise limit set to 0.01 mV ended after 149 model evaluations and 7.5 CPU-minutes with "no size within the limits meets ... the equations cannot evaluate the closest table found (ss_n40_1v62: the balanced latch does not regenerate within 10 ns)" and exit status 1, on commit 5192984, and left both files unchanged. With the decision time set to 0.5 ns it ended after 613 model evaluations and 37.4 CPU-minutes with "no size within the limits meets ... the closest table found reaches 2.332 mV at ff_n40_1v62 against 0.9 mV and 1.217 ns at ss_n40_1v62 against 0.45 ns", exit status 1 and both files unchanged. The count is checked between the steps of the equation stage, so the grid and finger steps can run a few tables past it, 13 in that run.
 
 ### Run
 
