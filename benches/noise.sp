@@ -49,7 +49,7 @@ let vhalf_in = 0.85*1.8/128
 let vlevel = vsup/2
 let olevel = vsup/10
 foreach cmv 0.6525 0.725 0.8 0.86 0.9 0.925
-  unset vstart shift ta vtrip gain tdec voff gm id states probe_times probe_run probe_x probe_echo pilot
+  unset vstart shift ta vtrip gain tdec voff gm id states probe_times probe_run probe_x probe_echo pilot tneed xcur pnext
   alter vcm dc = $cmv
 
   * static offset first, with the Di nodes held near the middle of their swing
@@ -203,7 +203,38 @@ foreach cmv 0.6525 0.725 0.8 0.86 0.9 0.925
   if abs(xtrip - $vstart) gt 4*vhalf_in
     let xtrip = $vstart
   end
-  set probe_x = $&xtrip
+  * Further secant steps, three at most, each with its own slope, until the
+  * reference's split stays under 50 mV for 3.5 kick widths past the last kick, which
+  * the post needs. A long integration can leave the first step's residue too large.
+  let tneed = $probe_times[5] + 3.5*($probe_times[7] - $probe_times[5])
+  set tneed = $&tneed
+  set xcur = $&xtrip
+  repeat 3
+    alter voffset dc = $xcur
+    alter @vdiff[pwl] = [ 0 0 $probe_run[5] 0 $probe_run[6] 0 1 0 ]
+    tran $probe_run[1] $probe_run[2] 0 $probe_run[1]
+    let split = v(xdut.outp) - v(xdut.outn)
+    let tnext = vecmin(time + (abs(split) lt 50m))
+    if tnext ge $tneed
+      break
+    end
+    meas tran ynext find split at=tnext
+    set pnext = ( $&tnext $&ynext )
+    alter @vdiff[pwl] = [ 0 0 $probe_run[5] 0 $probe_run[6] $probe_run[4] 1 $probe_run[4] ]
+    tran $probe_run[1] $probe_run[2] 0 $probe_run[1]
+    let split = v(xdut.outp) - v(xdut.outn)
+    meas tran ynstep find split at=$pnext[1]
+    let slope = (ynstep - $pnext[2])/$probe_run[4]
+    let xnext = $xcur
+    if slope ne 0
+      let xnext = $xcur - $pnext[2]/slope
+    end
+    if abs(xnext - $vstart) gt 4*vhalf_in
+      break
+    end
+    set xcur = $&xnext
+  end
+  set probe_x = $xcur
 
   foreach probe 0 1 2 3 4
     set ad = 0

@@ -163,8 +163,8 @@ A review of the signed-off comparator found these cases before the optimiser was
    * - 6
      - A tail at half width and a latch tail of one finger survive sign-off within the decision row.
      - low
-     - None yet. Both stay within the specification, and the convert bench at ss and -40 C is the check expected to see them when the decision margin is used up.
-     - Listed as miss:survivor_tail_half_width and miss:survivor_latch_tail_one_finger on signoff/pending.
+     - The optimised comparator (doc/comparator.md, Sizing) keeps 10 to 20 % margin on noise and decision time. On it a latch tail of one finger raises sigma_mv to 1.53 mV at ss_n40_1v98 and fails the noise row. Half the sized tail's 0.46 um is below the kit's 0.42 um, so the probe doubles its length instead, and that tail stays within both rows (4.69 ns at ss_n40_1v98, 0.70 mV at ff_125_1v62). Both were run with `signoff sim signoff/sar7.toml noise` at ss_n40_1v98, ff_125_1v62 and ss_n40_1v62 on patched copies of the sized table.
+     - The half-strength tail is listed as miss:survivor_tail_half_width on signoff/pending; the convert bench at ss and -40 C is the check expected to see it, and it is not built yet.
    * - 7
      - The reset row on signoff/pending said that DOUT goes low during reset.
      - low

@@ -12,6 +12,7 @@ On a fresh machine, from the project's root:
 |---|---|
 | `make` | creates the Python environment (.venv), regenerates the netlists in cells/ from their size tables and builds every layout into build/ |
 | `make check` | runs pytest, the design equations against ngspice at tt and ss_125_1v62, then `signoff run signoff/sar7.toml` on what `make` built |
+| `make size` | reruns the comparator optimiser, `segment-sizer size comparator --spec cells/comparator.spec` (about 24 CPU-minutes), which rewrites cells/comparator.sizes and cells/comparator.spice; neither `make` nor CI runs it |
 | `make characterise` | long runs outside CI: transient noise of the extracted comparator by the probability-of-one method, the decision-time hand check and the design equations at all nine corners, whose figures go into doc/ |
 
 `.ci/run` installs what it needs, runs `make check` and prints signoff/pending.

@@ -226,9 +226,9 @@ All figures below come from the whole `signoff run signoff/sar7.toml` made on co
 
 The noise row holds at every corner with at least 18 % margin, the worst being 0.822 mV at ff_125_1v62, and the decision row with 0.58 ns to spare, the longest being 4.42 ns at ss_n40_1v98. The worst common mode is the top of the range at every corner. DRC, LVS and extraction passed for all four cells, and the quarter-width fault was caught (Fault, below).
 
-The noise_mc row was not measured. In the 40-sample Monte Carlo at tt the bench's post gave no value for samples 8 and 25, so the spec check ended in an error and the run in SIGNOFF FAIL. In both samples the post stopped at 0.6525 V because the reference's latch split passed 50 mV too soon after the last output kick at Ta (81 and 21 ps after it, where 2.1 kick widths, 86 and 92 ps, are needed). The kicks are Ta/20 wide, and the sized pair and tail integrate for about 0.8 ns at tt and 0.6525 V, against 0.44 ns for the hand-sized table, so the post needs a longer quiet stretch after Ta than the reference's placement on the trip point gives under those two draws. This is a limit of the probes of benches/noise.sp and segment_sizer/analysis/probes.py rather than a noise figure. The other 38 samples range from 0.561 to 0.688 mV (sample 14, at 0.6525 V) and the longest decision time is 1.43 ns.
+In the sign-off run of commit 2c3e3e5 the noise_mc row was not measured: in the 40-sample Monte Carlo at tt the bench's post gave no value for samples 8 and 25, because at 0.6525 V the reference's latch split passed 50 mV too soon after the last output kick at Ta (81 and 21 ps after it, where 2.1 kick widths, 86 and 92 ps, are needed). The kicks are Ta/20 wide, and the sized pair and tail integrate for about 0.8 ns at tt and 0.6525 V, against 0.44 ns for the hand-sized table, so one secant step from the static offset left the reference too far from the trip point under those two draws. benches/noise.sp now takes up to three further secant steps, each with its own slope, until the reference's split stays under 50 mV for 3.5 kick widths past the last kick. With it, `signoff sim signoff/sar7.toml noise --corner tt --samples 40` on the working tree that followed the merge of the optimiser met the noise_mc row in all 40 samples, from 0.561 to 0.688 mV (sample 14), and left the nominal tt figure at 0.577 mV.
 
-The smaller pair and latch raise the offset. The static offset at 0.9 V has a standard deviation of 10.0 mV over the 38 samples (from -25.6 to 25.8 mV), against 4.0 mV for the hand-sized table. The dynamic offset over the range reaches 1.18 mV (sample 15, median 0.40 mV), so two of the 38 samples miss the 1 mV of the stretch row on it. The optimiser holds neither offset.
+The smaller pair and latch raise the offset. The static offset at 0.9 V has a standard deviation of 10.0 mV over the 38 samples (from -25.6 to 25.8 mV), against 4.0 mV for the hand-sized table. The dynamic offset over the range reaches 1.18 mV (sample 15, median 0.40 mV), so two samples miss the 1 mV of the stretch row on it, in that run and in the 40-sample run with the further secant steps (0.017 to 1.179 mV, samples 9 and 15 outside). The stretch row gates nothing, and the optimiser holds neither offset, so the miss is listed as miss:dyn_offset_stretch on signoff/pending.
 
 tests/test_noise.py holds the recorded tt run of the hand-sized table in tests/fixtures/noise_tt to four hand values at 0.9 V, each to a band that exposes a factor of 2.
 

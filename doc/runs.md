@@ -23,6 +23,13 @@ In the CI run of commit 875bebd below the spec check makes 49 noise runs (nine c
 | the five probability-of-one points of `make characterise` at commit 9fc0f3d, four ngspice processes | 65.6 min | 227 CPU-minutes, 41.5 to 52.9 a point |
 | `python3 -m segment_sizer.analysis.decision --corner tt` on the tree of commit 875bebd | 5.2 s | 5.0 s |
 
+## Comparator optimiser
+
+| Run | Wall time | CPU time |
+|---|---|---|
+| `make size` on the tree of commit a976aac, from the hand-sized table: 301 size tables on the equations and 54 ngspice runs in two rounds | 17.7 min | 23.6 CPU-minutes |
+| `signoff sim signoff/sar7.toml noise --corner tt --samples 40 -j 5` on the sized table with the further secant steps of benches/noise.sp, the tree after the optimiser's merge | 4.4 min | 19.5 CPU-minutes |
+
 ## Design equations
 
 | Run | CPU time | Budget |
