@@ -32,6 +32,13 @@ In the CI run of commit 875bebd below the spec check makes 49 noise runs (nine c
 
 doc/dac.md gives the details of both.
 
+## Comparator optimiser
+
+| Run | Wall time | CPU time |
+|---|---|---|
+| `make size` on the tree of commit a976aac, from the hand-sized table: 301 size tables on the equations and 54 ngspice runs in two rounds | 17.7 min | 23.6 CPU-minutes |
+| `signoff sim signoff/sar7.toml noise --corner tt --samples 40 -j 5` on the sized table with the further secant steps of benches/noise.sp, the tree after the optimiser's merge | 4.4 min | 19.5 CPU-minutes |
+
 ## Design equations
 
 | Run | CPU time | Budget |
