@@ -6,7 +6,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 DAC_CELLS := cdac5 cdac6 cdac7 cdac8
 DAC_SOURCES := $(wildcard segment_sizer/dac/*.py) segment_sizer/kit.py segment_sizer/equations/sampling.py segment_sizer/equations/kitdata.py
 
-.PHONY: all netlists layouts views check test ring-check equations signoff characterise clean
+.PHONY: all netlists layouts views check test ring-check equations signoff characterise size clean
 
 all: $(VENV)/done netlists layouts views
 
@@ -113,6 +113,13 @@ characterise: all
 	$(VENV_PYTHON) -m segment_sizer.equations.check --pending signoff/pending --folder build/characterise/equations --tables doc/equations_tables.md
 	$(VENV_PYTHON) -m segment_sizer.equations.comparator_check --corner tt --fit-gamma --energy --folder build/characterise/comparator_tt
 	$(VENV_PYTHON) -m segment_sizer.analysis.characterise $(CHARACTERISE_POINTS) --jobs 4
+
+# SIZING
+# The optimiser rewrites cells/comparator.sizes and cells/comparator.spice from
+# cells/comparator.spec, with four ngspice processes at most, so neither all nor check
+# runs it. Its rounds and report go to build/optimise.
+size: $(VENV)/done
+	$(VENV_PYTHON) -m segment_sizer.cli size comparator --spec cells/comparator.spec --jobs 4
 
 clean:
 	rm -rf build
