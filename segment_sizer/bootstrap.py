@@ -86,16 +86,16 @@ FIXED = {
     "pass_start": (0.42, 0.15),
     "pass_off": (2.0, 0.15),
     "gate_off": (0.84, 0.15),
-    "logic_n": (0.42, 0.15),
-    "logic_p": (0.84, 0.15),
-    "driver_n": (0.84, 0.15),
-    "driver_p": (1.68, 0.15),
+    "logic_n": (0.84, 0.15),
+    "logic_p": (1.68, 0.15),
+    "driver_n": (1.68, 0.15),
+    "driver_p": (3.36, 0.15),
     "delay": (2.0, 2.0),
 }
 
 # SIZING
 MIN_RATIO = 0.9  # gate-source voltage over VDD while tracking
-RATIO_MARGIN = 0.02  # designed above the floor, for the spread of the corners
+RATIO_MARGIN = 0.005  # designed above the floor, for the spread of the corners
 RAMP_FACTOR = 5.0  # switch time constant at most this part of the boost ramp's
 SEQUENCE = 4e-9  # s, the turn-on sequence before the switch is boosted, at ss
 
