@@ -286,14 +286,19 @@ proc place_bottom_row {} {
         set chain_n {}
         foreach {group columns gate} {
             logic_n {VSS hold1} TRK
+            delay {VSS VSS} hold1
             logic_n {VSS track2} hold1
+            delay {VSS VSS} track2
             logic_n {VSS hold3} track2
+            delay {VSS VSS} hold3
             driver_n {VSS track4} hold3
+            delay {VSS VSS} track4
             logic_n {VSS hold5} track4
             delay {VSS VSS} hold5
             logic_n {VSS track6} hold5
             delay {VSS VSS} track6
             driver_n {VSS hold7} track6
+            delay {VSS VSS} hold7
         } {
             set strip [device $sizes $group $columns $gate $s $y_back 1]
             lappend chain_n $strip
@@ -314,7 +319,7 @@ proc place_bottom_row {} {
 proc place_top_columns {} {
     uplevel 1 {
         set partners {}
-        foreach strip $chain_n group {logic_p logic_p logic_p driver_p logic_p {} logic_p {} driver_p} {
+        foreach strip $chain_n group {logic_p {} logic_p {} logic_p {} driver_p {} logic_p {} logic_p {} driver_p {}} {
             if {$group ne ""} {
                 set columns [lreplace [dict get $strip columns] 0 0 VDD]
                 lappend partners [list $group $columns [lindex [dict get $strip pads] 0 0] [dict get $strip s0]]

@@ -62,6 +62,12 @@ DEVICES = (
     ("M27", "delay", "VSS", "track6", "VSS", "VSS"),
     ("M28", "driver_n", "hold7", "track6", "VSS", "VSS"),
     ("M29", "driver_p", "hold7", "track6", "VDD", "VDD"),
+    # LOADS OF THE CHAIN
+    ("M30", "delay", "VSS", "hold1", "VSS", "VSS"),
+    ("M31", "delay", "VSS", "track2", "VSS", "VSS"),
+    ("M32", "delay", "VSS", "hold3", "VSS", "VSS"),
+    ("M33", "delay", "VSS", "track4", "VSS", "VSS"),
+    ("M34", "delay", "VSS", "hold7", "VSS", "VSS"),
 )
 
 # top plate first, as the kit's LVS orders a MIM
@@ -83,7 +89,7 @@ FIXED = {
     "top_charge": (0.84, 0.15),
     "pass": (2.0, 0.15),
     "pass_follow": (0.42, 0.5),
-    "pass_start": (0.42, 0.15),
+    "pass_start": (0.42, 0.5),
     "pass_off": (2.0, 0.15),
     "gate_off": (0.84, 0.15),
     "logic_n": (0.84, 0.15),

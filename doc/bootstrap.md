@@ -26,7 +26,7 @@ The bootstrap cell is one side of sar7's sampling switch. An nfet_01v8 switch co
 | M11 | pass_start | pgate | TRK | bot | VSS | turns the pass device on at the start of tracking |
 | M12 | pass_off | pgate | track4 | VDD | VDD | turns the pass device off while holding |
 | M13 | gate_off | gate | VDD | track4 | well | discharges the gate into track4, which shares the voltage with it |
-| M14 to M29 | logic, driver, delay | | | | | seven inverters from TRK to hold7, two of them loaded by the delay devices |
+| M14 to M34 | logic, driver, delay | | | | | seven inverters from TRK to hold7, each output loaded by a delay device (M24, M27, M30 to M34) |
 | C1 | boost | top | bot | | | cap_mim_m3_1, top plate on the capm layer |
 
 The control chain makes hold1 (TRK inverted), track2, hold3, track4 (TRK delayed by four inverters, with a driver of twice the width), hold5, track6 and hold7. The delay devices M24 and M27 load hold5 and track6, so that hold7 falls well after track4 rises and the gate has its charge before M7 lets the bottom plate go.
@@ -48,7 +48,7 @@ Every device but those of the control chain has its body chosen so that no pair 
 - The load is the array's top-plate capacitance, which the kT/C limit of segment_sizer/equations/sampling.py puts at 137.4 fF (0.2 mV at 125 C), and the comparator's input, 30.2 fF from its size table (an input pair of four 5 um fingers), 167.6 fF in all.
 - Settling asks that a full-scale step settle to half an LSB (8 ln 2 time constants) in what is left of the 24 ns track window after a 4 ns turn-on sequence, with the worst on-resistance over the corners at a 0.9 VDD gate drive. That is 1595 ohm um at ss_125_1v62 and gives 0.07 um.
 - The boost ramp asks more. The output must follow the ramp of the bottom plate with a time constant at most a fifth of the ramp's, and since the switch and M5 see the same gate drive, their resistances go as l/w and the kit's figures cancel. The switch's gate adds to what the ramp charges, so the tool takes the least width on the 0.01 um grid that meets its own demand, 1.26 um.
-- The boost capacitor is sized for a ratio of 0.92, 0.02 above the 0.9 floor for the spread of the corners. The first capacitor comes from an estimate of the gate node. The tool then measures the ratio, takes the shared capacitance from it and redraws the capacitor. With `--extracted` it measures the extracted cell instead, whose wiring and diffusions share the charge too.
+- The boost capacitor is sized for a ratio of 0.905, 0.005 above the 0.9 floor, since the stress attempts (0.02 before them, which the steps below used). The first capacitor comes from an estimate of the gate node. The tool then measures the ratio, takes the shared capacitance from it and redraws the capacitor. With `--extracted` it measures the extracted cell instead, whose wiring and diffusions share the charge too.
 
 We ran the command without `--extracted`, drew the cell, and then ran it with `--extracted build/extracted/bootstrap.spice` until the capacitor stayed put. The last row is the heading of the committed table. The others are from the same command on earlier drawings in the working tree that became commit 754094a, when the comparator's input pair had 1.25 um fingers and the load was 145.0 fF with a 1.10 um switch.
 
@@ -74,13 +74,13 @@ The other groups keep fixed sizes, set with ngspice step runs of the schematic a
 | top_charge | pfet_01v8 | 0.84 | 0.15 |
 | pass | pfet_01v8 | 2.00 | 0.15 |
 | pass_follow | nfet_01v8 | 0.42 | 0.50 |
-| pass_start | nfet_01v8 | 0.42 | 0.15 |
+| pass_start | nfet_01v8 | 0.42 | 0.50 |
 | pass_off | pfet_01v8 | 2.00 | 0.15 |
 | gate_off | nfet_01v8 | 0.84 | 0.15 |
-| logic_n, logic_p | nfet_01v8, pfet_01v8 | 0.42, 0.84 | 0.15 |
-| driver_n, driver_p | nfet_01v8, pfet_01v8 | 0.84, 1.68 | 0.15 |
+| logic_n, logic_p | nfet_01v8, pfet_01v8 | 0.84, 1.68 | 0.15 |
+| driver_n, driver_p | nfet_01v8, pfet_01v8 | 1.68, 3.36 | 0.15 |
 | delay | nfet_01v8 | 2.00 | 2.00 |
-| boost | cap_mim_m3_1 | 14.85 | 14.85 |
+| boost | cap_mim_m3_1 | 13.24 | 13.24 |
 
 Both the netlister and the layout generator refuse a table with a group missing or given twice, a wrong device type, more than one finger, a finger outside 0.42 to 4 um in width or 0.15 to 4 um in length, or a capacitor side outside 6 to 20 um.
 
@@ -121,7 +121,44 @@ The post script (segment_sizer/analysis/sampling.py) reads the device terminals 
 
 The bench gives every node 1e15 ohm to ground (`.option rshunt`), because the bridge node and the bridge's series nodes inside cdac7 have no DC path. Without it the operating point converged only by ngspice's transient fallback.
 
+## Stress at 1.98 V
+
+The stress row's limit equals the supply at the four 1.98 V corners, and the row is out of reach there. The three attempts are recorded in doc/bootstrap_stress_1.md to doc/bootstrap_stress_3.md. The committed design is attempt 3: the control chain at twice its first widths with every net loaded, M11 at 0.50 um length and a 13.24 um boost capacitor (358 fF, least ratio 0.910 of the extracted cell at ff_125_1v62). Its table keeps that side by hand, because with the slower M11 the ratio no longer follows the capacitor and the sizing's refinement does not settle.
+
+### Why the row cannot be met
+
+In the hold state the top plate stands at VDD through M8 and the gate at VSS through M13, so M8, M9 and C1 see exactly VDD, 1.98 V, with no margin at all. Every net of the control chain does the same between its inverter's devices. A net held at a rail through a device of finite on-resistance R and pushed by an edge through a gate-drain capacitance Cgd passes that rail by about Cgd (dV/dt) R, and the device between it and the other rail then sees more than VDD. Neither a wider nor a longer device removes it, because Cgd grows with the width as R falls, and a longer device couples its whole channel in the linear region.
+
+We ran two minimum kit inverters in series (nfet_01v8 0.42 um, pfet_01v8 0.84 um, 0.15 um length) at VDD = 1.98 V with ideal input edges. The first inverter's output passed VDD by:
+
+| Input edge (ns) | ss_n40_1v98 (mV) | ff_n40_1v98 (mV) |
+|---|---|---|
+| 0.05 | 164.3 | 117.3 |
+| 0.2 | 59.9 | 36.2 |
+| 1 | 12.6 | 7.1 |
+| 5 | 2.3 | 1.3 |
+| 20 | 0.5 | 0.3 |
+
+Beyond 0.2 ns the overshoot falls as the edge's slope, 12.6 mV at 1 ns is a Cgd R of 6.4 ps, and it stays positive at every slope. A 20 ns edge, nearly the whole track window, still puts 1.9805 V across the nfet. Any switching circuit at VDD = 1.98 V therefore exceeds 1.98 V somewhere, and our attempts only shrink the excess. The best figure is 2.016 to 2.023 V at the 1.98 V corners, from 2.066 to 2.091 V before the attempts.
+
+| Corner | sndr_db | hold_error_lsb | stress_v | Worst device, terminals |
+|---|---|---|---|---|
+| tt | 61.33 | 0.100 | 1.834 | M6, bot to hold1 |
+| ss_n40_1v62 | 56.96 | 0.109 | 1.669 | M15, hold1 to VDD |
+| ss_125_1v62 | 57.65 | 0.134 | 1.658 | M6, bot to hold1 |
+| ss_n40_1v98 | 67.75 | 0.088 | 2.016 | M29, hold7 to VDD |
+| ss_125_1v98 | 70.20 | 0.079 | 2.023 | M6, bot to hold1 |
+| ff_n40_1v62 | 57.74 | 0.131 | 1.655 | M29, hold7 to VDD |
+| ff_125_1v62 | 58.56 | 0.103 | 1.653 | M6, bot to hold1 |
+| ff_n40_1v98 | 69.25 | 0.088 | 2.023 | M29, hold7 to VDD |
+| ff_125_1v98 | 71.13 | 0.087 | 2.021 | M6, bot to hold1 |
+| row | at least 55 | at most 0.25 | at most 1.98 | |
+
+These are from `signoff sim signoff/sar7.toml sampling --corner C --samples 0` at each corner on the working tree of the commit that added doc/bootstrap_stress_3.md. sndr_db and hold_error_lsb are met at all nine corners, sndr_db by 1.96 dB at ss_n40_1v62, and the least boost ratio is 0.912 (ff_125_1v62). The stress row carries out_of_reach in signoff/sar7.toml with the three records, and signoff still fails the spec check on it until the lead decides.
+
 ## Results
+
+The sections below, up to the generator notes, describe the design before the stress attempts, at commit 4f8ff9c with the 14.85 um capacitor and the narrower chain.
 
 The figures below are from the sign-off run of the working tree of commit 4f8ff9c (`signoff run signoff/sar7.toml --only spec -j 2`), on the extracted bootstrap, cdac7 and comparator.
 
