@@ -104,6 +104,7 @@ MIN_RATIO = 0.9  # gate-source voltage over VDD while tracking
 RATIO_MARGIN = 0.005  # designed above the floor, for the spread of the corners
 RAMP_FACTOR = 5.0  # switch time constant at most this part of the boost ramp's
 SEQUENCE = 4e-9  # s, the turn-on sequence before the switch is boosted, at ss
+CHARGING_RISE = 0.002  # largest rise of the ratio over the last 8 ns of the window
 
 
 class SizeError(Exception):
@@ -426,7 +427,8 @@ def _empty_netlist(folder):
 
 # The cell tracks a DC input after a hold phase that charges the boost
 # capacitor; the gate-source voltage late in the track window, over VDD,
-# is the boost ratio.
+# is the boost ratio. The same 8 ns earlier tells whether the gate has
+# finished charging.
 RATIO_DECK = """* bootstrap boost ratio at two inputs
 vdd vdd 0 {vdd}
 vss vss 0 0
@@ -442,7 +444,8 @@ foreach level 0.2 1.6
   tran 20p 45n 0 0.5n
   let boost = (v(xdut.gate) - v(in))/vsup
   meas tran ratio avg boost from=40n to=44n
-  echo ratio_point $level $&ratio
+  meas tran early avg boost from=32n to=36n
+  echo ratio_point $level $&ratio $&early
   destroy all
 end
 .endc
@@ -450,17 +453,26 @@ end
 """
 
 
-def ratios_from_logs(logs):
-    """Least boost ratio over the corners and inputs, with where it was found."""
+def ratios_from_logs(logs, rise=CHARGING_RISE):
+    """Least boost ratio over the corners and inputs, with where it was found.
+
+    The refinement takes the ratio for charge sharing alone, so a gate that
+    still charges late in the window stops the sizing.
+    """
     _require(logs, "no boost ratio run was given")
     least = None
     for name, log_text in logs.items():
         points = [line.split() for line in log_text.splitlines() if line.startswith("ratio_point ")]
-        if len(points) != 2 or any(len(point) != 3 for point in points):
-            raise SizeError(f"the boost ratio run at {name} printed {len(points)} ratio_point lines, not 2")
-        for _, level, text in points:
+        if len(points) != 2 or any(len(point) != 4 for point in points):
+            raise SizeError(f"the boost ratio run at {name} printed {len(points)} ratio_point lines, not 2 "
+                            f"with a level and two ratios")
+        for _, level, text, early_text in points:
             ratio = _number(text, f"ratio_point at {name}")
+            early = _number(early_text, f"ratio_point at {name}")
             _require(0 < ratio < 1, f"the boost ratio {ratio:g} at {name} is not between 0 and 1")
+            _require(ratio - early <= rise + 1e-12, f"the gate still charges late in the track window at {name} "
+                     f"with {level} V in: the ratio rose from {early:.4f} to {ratio:.4f} over 8 ns, so it "
+                     f"does not follow the capacitor")
             if least is None or ratio < least[0]:
                 least = (ratio, name, float(level))
     return least

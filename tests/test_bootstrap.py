@@ -163,8 +163,8 @@ def test_figures_refuse_missing_or_garbled_logs(log, message):
         bootstrap.figures_from_logs({"tt": log}, 5e-15)
 
 
-def ratio_log(low, high):
-    return f"ratio_point 0.2 {low}\nratio_point 1.6 {high}\n"
+def ratio_log(low, high, rise=0.0):
+    return f"ratio_point 0.2 {low} {low}\nratio_point 1.6 {high} {high - rise}\n"
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -173,10 +173,22 @@ def test_ratios_take_the_least_in_both_orders(order):
     assert bootstrap.ratios_from_logs(logs) == (0.921, "ff_125_1v62", 1.6)
 
 
+def test_ratios_take_a_gate_that_rose_by_the_limit_and_refuse_one_still_charging():
+    assert bootstrap.ratios_from_logs({"tt": ratio_log(0.95, 0.92, rise=0.002)})[0] == 0.92
+    with pytest.raises(bootstrap.SizeError, match="rose from 0.9179 to 0.9200 over 8 ns"):
+        bootstrap.ratios_from_logs({"tt": ratio_log(0.95, 0.92, rise=0.0021)})
+
+
+def test_ratios_take_a_gate_that_leaks():
+    assert bootstrap.ratios_from_logs({"tt": ratio_log(0.95, 0.92, rise=-0.01)})[0] == 0.92
+
+
 @pytest.mark.parametrize("log, message", [
-    ("ratio_point 0.2 0.95\n", "1 ratio_point lines, not 2"),
-    ("ratio_point 0.2 0.95\nratio_point 1.6 x\n", "is not a number"),
-    ("ratio_point 0.2 0.95\nratio_point 1.6 1.0\n", "not between 0 and 1"),
+    ("ratio_point 0.2 0.95 0.95\n", "1 ratio_point lines, not 2"),
+    ("ratio_point 0.2 0.95 0.95\nratio_point 1.6 0.94\n", "not 2 with a level and two ratios"),
+    ("ratio_point 0.2 0.95 0.95\nratio_point 1.6 x 0.94\n", "is not a number"),
+    ("ratio_point 0.2 0.95 0.95\nratio_point 1.6 0.94 y\n", "is not a number"),
+    ("ratio_point 0.2 0.95 0.95\nratio_point 1.6 1.0 1.0\n", "not between 0 and 1"),
 ])
 def test_ratios_refuse_missing_or_garbled_logs(log, message):
     with pytest.raises(bootstrap.SizeError, match=message):
