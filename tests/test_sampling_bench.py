@@ -235,9 +235,9 @@ def test_recorded_sndr_by_the_sine_fit(recorded):
 
 def test_recorded_sndr_is_not_set_by_the_on_resistance(recorded):
     # The tracking lag R C dv/dt differs between the sides by the on-resistance
-    # change over the swing; with the loaded top plate of about 200 fF that
-    # distortion stays far below what the run shows, so the on-resistance does
-    # not set the held samples' error.
+    # change over the swing. With the loaded top plate of about 200 fF that
+    # distortion stays far below what the run shows, so this is a bound and
+    # not a match: the on-resistance does not set the held samples' error.
     values, _ = recorded
     setup, *_ = sampling.parse((FIXTURE / "run_log.txt").read_text())
     frequency = 31 / (64 * 10 * 16e-9)
@@ -245,6 +245,17 @@ def test_recorded_sndr_is_not_set_by_the_on_resistance(recorded):
     distortion = 2 * math.pi * frequency * setup.amplitude / 2 * change * 200e-15
     predicted = 20 * math.log10(setup.amplitude / 2 / distortion)
     assert predicted > values["sndr_db"] + 10
+
+
+def test_recorded_error_is_mostly_the_third_harmonic(recorded):
+    # No hand value stands behind this harmonic. The doc reads it as the
+    # opening instant moving with the input, traced by run at ss_n40_1v62 only.
+    _, samples, *_ = sampling.parse((FIXTURE / "run_log.txt").read_text())
+    record = numpy.array([s.held for s in samples["16n"]])
+    power = numpy.abs(numpy.fft.rfft(record)) ** 2
+    error = power[1:].sum() - power[31]
+    assert power[29] > 0.5 * error
+    assert power[29] == max(power[k] for k in range(1, 33) if k != 31)
 
 
 def test_recorded_hold_error_by_feed_through_and_leakage(recorded):

@@ -1,6 +1,6 @@
 # Bootstrapped sampling switch
 
-The bootstrap cell is one side of sar7's sampling switch. An nfet_01v8 switch connects the input to the DAC top plate while TRK is high, with its gate held 0.92 to 0.97 VDD above the input by a boost capacitor, so that its on-resistance barely depends on the input. Its body sits in a deep n well isolated p well that follows the input while the switch tracks and returns to VSS while it holds, so that no device sees more than VDD between any two terminals in the steady states.
+The bootstrap cell is one side of sar7's sampling switch. An nfet_01v8 switch connects the input to the DAC top plate while TRK is high, with its gate held 0.91 to 0.96 VDD above the input by a boost capacitor, so that its on-resistance barely depends on the input. Its body sits in a deep n well isolated p well that follows the input while the switch tracks and returns to VSS while it holds, so that no device sees more than VDD between any two terminals in the steady states.
 
 | Port | Direction | Description |
 |---|---|---|
@@ -35,9 +35,9 @@ The control chain makes hold1 (TRK inverted), track2, hold3, track4 (TRK delayed
 
 While TRK is low, M8 charges the top plate to VDD, M6 and M7 hold the bottom plate at VSS, M3 and M4 hold the well at VSS, M12 keeps the pass device off and M13 holds the gate at track4, which is low.
 
-When TRK rises, M11 pulls pgate towards the bottom plate and M12 lets go when track4 rises, so M9 turns on and the gate takes its charge from the top plate, with M13 helping from track4. M7 holds the bottom plate until hold7 falls, so the charge that the gate takes comes from the capacitor and not from the bottom plate. Then M5 lifts the bottom plate to the input, the gate follows it at 0.92 to 0.97 VDD above the input, and M2 takes the well with it. M5 is long (2 um), so the bottom plate rises slower than the output settles. A fast bottom plate would put the gate more than VDD above an output that still sits at the previous sample.
+When TRK rises, M11 pulls pgate towards the bottom plate and M12 lets go when track4 rises, so M9 turns on and the gate takes its charge from the top plate, with M13 helping from track4. M7 holds the bottom plate until hold7 falls, so the charge that the gate takes comes from the capacitor and not from the bottom plate. Then M5 lifts the bottom plate to the input, the gate follows it at 0.91 to 0.96 VDD above the input, and M2 takes the well with it. M5 is long (2 um), so the bottom plate rises slower than the output settles. A fast bottom plate would put the gate more than VDD above an output that still sits at the previous sample.
 
-When TRK falls, M6 pulls the bottom plate down first, and the top plate and the gate follow it through M9, so the gate stays about the boost above the bottom plate. The switch opens as the gate falls to the input plus a threshold. Three inverters later track4 falls, M12 turns the pass device off and M13 discharges the gate. M3 returns the well to VSS after the gate has fallen, at hold5, so that the well's step reaches every held sample through the open switch alike. M13's gate is on VDD and its source on track4, which sits at VDD while the gate is boosted, so between drain and source it sees only the gate's height above VDD.
+When TRK falls, M6 pulls the bottom plate down first, and the top plate and the gate follow it through M9, so the gate stays about the boost above the bottom plate. Since the capacitor keeps its charge, the gate falls only to about VDD, which opens the switch for inputs near the top of the swing. Three inverters later track4 falls, M12 turns the pass device off and M13 discharges the gate, which opens the switch for every other input (see SNDR at 1.62 V). M3 returns the well to VSS after the gate has fallen, at hold5, so that the well's step reaches every held sample through the open switch alike. M13's gate is on VDD and its source on track4, which sits at VDD while the gate is boosted, so between drain and source it sees only the gate's height above VDD.
 
 Every device but those of the control chain has its body chosen so that no pair of its terminals sees more than VDD in the track and hold states. The switch, M2, M5, M10 and M13 sit in the isolated well, M8 and M9 in an n well on the top plate, which is 3.6 V at most above VSS. That well's junction to the substrate is not a device terminal, and stress_v does not count it.
 
@@ -48,9 +48,10 @@ Every device but those of the control chain has its body chosen so that no pair 
 - The load is the array's top-plate capacitance, which the kT/C limit of segment_sizer/equations/sampling.py puts at 137.4 fF (0.2 mV at 125 C), and the comparator's input, 30.2 fF from its size table (an input pair of four 5 um fingers), 167.6 fF in all.
 - Settling asks that a full-scale step settle to half an LSB (8 ln 2 time constants) in what is left of the 24 ns track window after a 4 ns turn-on sequence, with the worst on-resistance over the corners at a 0.9 VDD gate drive. That is 1595 ohm um at ss_125_1v62 and gives 0.07 um.
 - The boost ramp asks more. The output must follow the ramp of the bottom plate with a time constant at most a fifth of the ramp's, and since the switch and M5 see the same gate drive, their resistances go as l/w and the kit's figures cancel. The switch's gate adds to what the ramp charges, so the tool takes the least width on the 0.01 um grid that meets its own demand, 1.26 um.
-- The boost capacitor is sized for a ratio of 0.905, 0.005 above the 0.9 floor, since the stress attempts (0.02 before them, which the steps below used). The first capacitor comes from an estimate of the gate node. The tool then measures the ratio, takes the shared capacitance from it and redraws the capacitor. With `--extracted` it measures the extracted cell instead, whose wiring and diffusions share the charge too.
+- The boost capacitor is sized for a ratio of 0.905, 0.005 above the 0.9 floor (0.02 before the stress attempts, which the first four steps below used). The first capacitor comes from an estimate of the gate node. The tool then measures the ratio, takes the shared capacitance from it and redraws the capacitor. With `--extracted` it measures the extracted cell instead, whose wiring and diffusions share the charge too.
+- The ratio is the mean gate-source voltage over the last 4 ns of a 24 ns track window. The run also reads it 8 ns earlier, and the tool stops if it rose by more than 0.002 in between, because a gate that still charges does not follow the capacitor and the rescaling would not settle.
 
-We ran the command without `--extracted`, drew the cell, and then ran it with `--extracted build/extracted/bootstrap.spice` until the capacitor stayed put. The last row is the heading of the committed table. The others are from the same command on earlier drawings in the working tree that became commit 754094a, when the comparator's input pair had 1.25 um fingers and the load was 145.0 fF with a 1.10 um switch.
+We ran the command without `--extracted`, drew the cell, and then ran it with `--extracted build/extracted/bootstrap.spice` until the capacitor stayed put. The last row is the heading of the committed table. The first three rows are from the same command on earlier drawings in the working tree that became commit 754094a, when the comparator's input pair had 1.25 um fingers and the load was 145.0 fF with a 1.10 um switch. The last two are on the cell of stress attempt 3 (commit 3e1e0ee), drawn with each side in turn, each followed by `signoff extract signoff/sar7.toml bootstrap`.
 
 | Step | Capacitor side (um) | Boost ratio (worst corner, input) | Shared capacitance (fF) |
 |---|---|---|---|
@@ -58,8 +59,18 @@ We ran the command without `--extracted`, drew the cell, and then ran it with `-
 | extracted, first | 9.25 | 0.8318 (ff_125_1v62, 1.6 V) | 35.7 |
 | extracted, settled with the 1.10 um switch | 14.79 | 0.9200 (ff_125_1v62, 1.6 V) | 38.8 |
 | extracted, comparator re-sized, switch 1.26 um | 14.85 | 0.9200 (ff_125_1v62, 1.6 V) | 39.1 |
+| extracted, attempt 3 as committed | 13.24 | 0.9103 (ff_125_1v62, 1.6 V) | 35.3 |
+| extracted, 12.82 um drawn | 12.82 | 0.9054 (ff_125_1v62, 1.6 V) | 35.1 |
+| extracted, settled | 12.79 | 0.9051 (ff_125_1v62, 1.6 V) | 35.1 |
 
-The capacitor is 450 fF. The extracted cell shares 2.5 times the charge of the schematic, which has neither the wiring of the gate and top plate nets nor the diffusion areas of the devices.
+The capacitor is 334.9 fF. The extracted cell shares 2.3 times the charge of the schematic, which has neither the wiring of the gate and top plate nets nor the diffusion areas of the devices.
+
+Attempt 2 of the stress work found that the ratio of its cell stayed at 0.9134 with both a 13.24 and a 12.58 um capacitor, so that the refinement shrank the capacitor step after step, and attempt 3 kept 13.24 um by hand. On attempt 3's cell the ratio follows the capacitor again, and the command settled in two steps on the row above. Two ngspice runs of the extracted cell of commit 3e1e0ee at ff_125_1v62 show why:
+
+- With the track window stretched to 400 ns and the input at 1.6 V, the ratio is 0.9052 at 8 ns, 0.9111 at 12 ns and 0.9101 at 24 ns, and then falls slowly as the boosted gate leaks (0.9044 at 80 ns, 0.8730 at 400 ns). At 0.2 V it stays at 0.9476 from 12 to 24 ns. The gate has finished charging well inside the window.
+- With 36 fF (a tenth of the capacitor) added across the capacitor in the bench, the ratio at 1.6 V rose from 0.9103 to 0.9181. Sharing alone with 35.3 fF predicts 0.9179.
+
+We did not rerun attempt 2's cell, so what held its ratio is not known. The check on the ratio's last 8 ns is there to stop the sizing if it comes back. On the settled cell the ratio rose by at most 0.0014 (ss_125_1v62, 1.6 V) and stayed or fell at the ff corners.
 
 The other groups keep fixed sizes, set with ngspice step runs of the schematic at every corner while the sequence was designed (M5 at 2 um length, M7 at 2 um width, M9 at 2 um width).
 
@@ -80,7 +91,7 @@ The other groups keep fixed sizes, set with ngspice step runs of the schematic a
 | logic_n, logic_p | nfet_01v8, pfet_01v8 | 0.84, 1.68 | 0.15 |
 | driver_n, driver_p | nfet_01v8, pfet_01v8 | 1.68, 3.36 | 0.15 |
 | delay | nfet_01v8 | 2.00 | 2.00 |
-| boost | cap_mim_m3_1 | 13.24 | 13.24 |
+| boost | cap_mim_m3_1 | 12.79 | 12.79 |
 
 Both the netlister and the layout generator refuse a table with a group missing or given twice, a wrong device type, more than one finger, a finger outside 0.42 to 4 um in width or 0.15 to 4 um in length, or a capacitor side outside 6 to 20 um.
 
@@ -123,7 +134,7 @@ The bench gives every node 1e15 ohm to ground (`.option rshunt`), because the br
 
 ## Stress at 1.98 V
 
-The stress row's limit equals the supply at the four 1.98 V corners, and the row is out of reach there. The three attempts are recorded in doc/bootstrap_stress_1.md to doc/bootstrap_stress_3.md. The committed design is attempt 3: the control chain at twice its first widths with every net loaded, M11 at 0.50 um length and a 13.24 um boost capacitor (358 fF, least ratio 0.910 of the extracted cell at ff_125_1v62). Its table keeps that side by hand, because with the slower M11 the ratio no longer follows the capacitor and the sizing's refinement does not settle.
+The stress row's limit equals the supply at the four 1.98 V corners, and the row is out of reach there. The three attempts are recorded in doc/bootstrap_stress_1.md to doc/bootstrap_stress_3.md. The committed design is attempt 3 (the control chain at twice its first widths with every net loaded, M11 at 0.50 um length) with the 12.79 um boost capacitor on which the sizing settles. Attempt 3 was recorded with 13.24 um.
 
 ### Why the row cannot be met
 
@@ -139,53 +150,77 @@ We ran two minimum kit inverters in series (nfet_01v8 0.42 um, pfet_01v8 0.84 um
 | 5 | 2.3 | 1.3 |
 | 20 | 0.5 | 0.3 |
 
-Beyond 0.2 ns the overshoot falls as the edge's slope, 12.6 mV at 1 ns is a Cgd R of 6.4 ps, and it stays positive at every slope. A 20 ns edge, nearly the whole track window, still puts 1.9805 V across the nfet. Any switching circuit at VDD = 1.98 V therefore exceeds 1.98 V somewhere, and our attempts only shrink the excess. The best figure is 2.016 to 2.023 V at the 1.98 V corners, from 2.066 to 2.091 V before the attempts.
+Beyond 0.2 ns the overshoot falls as the edge's slope, 12.6 mV at 1 ns is a Cgd R of 6.4 ps, and it stays positive at every slope. A 20 ns edge, nearly the whole track window, still puts 1.9805 V across the nfet. Any switching circuit at VDD = 1.98 V therefore exceeds 1.98 V somewhere, and our attempts only shrink the excess. The best figure is 2.016 to 2.022 V at the 1.98 V corners in the sign-off run under Results, from 2.066 to 2.091 V before the attempts (2.016 to 2.023 V in attempt 3's own record, with the 13.24 um capacitor).
 
-| Corner | sndr_db | hold_error_lsb | stress_v | Worst device, terminals |
-|---|---|---|---|---|
-| tt | 61.33 | 0.100 | 1.834 | M6, bot to hold1 |
-| ss_n40_1v62 | 56.96 | 0.109 | 1.669 | M15, hold1 to VDD |
-| ss_125_1v62 | 57.65 | 0.134 | 1.658 | M6, bot to hold1 |
-| ss_n40_1v98 | 67.75 | 0.088 | 2.016 | M29, hold7 to VDD |
-| ss_125_1v98 | 70.20 | 0.079 | 2.023 | M6, bot to hold1 |
-| ff_n40_1v62 | 57.74 | 0.131 | 1.655 | M29, hold7 to VDD |
-| ff_125_1v62 | 58.56 | 0.103 | 1.653 | M6, bot to hold1 |
-| ff_n40_1v98 | 69.25 | 0.088 | 2.023 | M29, hold7 to VDD |
-| ff_125_1v98 | 71.13 | 0.087 | 2.021 | M6, bot to hold1 |
-| row | at least 55 | at most 0.25 | at most 1.98 | |
+The worst devices are M29 (hold7 against VDD) and M6 (the bottom plate against hold1), and the devices on the gate and the top plate reach 2.005 to 2.016 V in attempt 3's record. The stress row carries out_of_reach in signoff/sar7.toml with the three records, and signoff still fails the spec check on it until the lead decides.
 
-These are from `signoff sim signoff/sar7.toml sampling --corner C --samples 0` at each corner on the working tree of the commit that added doc/bootstrap_stress_3.md. sndr_db and hold_error_lsb are met at all nine corners, sndr_db by 1.96 dB at ss_n40_1v62, and the least boost ratio is 0.912 (ff_125_1v62). The stress row carries out_of_reach in signoff/sar7.toml with the three records, and signoff still fails the spec check on it until the lead decides.
+## SNDR at 1.62 V
+
+Attempt 3 took sndr_db at ss_n40_1v62 from 61.1 to 56.96 dB and at the other 1.62 V corners to 57.7 to 58.6 dB. The loss is at the opening of the switch, not in tracking.
+
+We ran the sampling bench's circuit on the extracted cells of the attempt 2 and attempt 3 runs at ss_n40_1v62 (`signoff sim signoff/sar7.toml sampling --corner ss_n40_1v62 --samples 0`), six conversions at 6.25 MS/s with a 0.05 ns largest step, and read the p side's nets in conversions 1 to 5. Times are from the start of TRK's rise. TRK falls from 23.9 to 24.1 ns and the bench reads the held value at 25 ns.
+
+| Event | Attempt 2 | Attempt 3 |
+|---|---|---|
+| track4 rises through VDD/2 (ns) | 0.42 | 1.02 |
+| hold7 falls through VDD/2 (ns) | 1.02 | 1.77 |
+| gate-source voltage passes 0.9 VDD (ns) | 3.1 to 4.0 | 4.0 to 4.8 |
+| output stays within half an LSB of the input from (ns) | 1.1 to 2.8 | 1.1 to 3.5 |
+| output less input at 23.9 ns (mV) | 2.1 to 2.3 | 2.1 to 2.3 |
+| hold1 rises through VDD/2 (ns) | 24.17 | 24.27 |
+| track4 falls through VDD/2 (ns) | 24.42 | 25.07 |
+| gate below 0.1 V (ns) | 24.67 | 25.37 |
+
+The boost comes 0.8 ns later with the loaded chain and still leaves 19 ns of the window, and both designs end the window with the same lag. At the opening, M6 pulls the bottom plate down and the gate follows it only to about VDD (1.55 to 1.65 V here), because the capacitor keeps its charge. A side whose input lies more than a threshold below that stays on until track4 falls and M13 discharges the gate. The loads delay track4's fall from 0.25 to 0.80 ns after hold1, so the gate is discharged 0.37 ns after the bench's read. In conversion 1 the p side's output moved by 5.0 mV after the read (the difference by 0.45 mV). Whether a side opens at the bottom plate's edge or at track4's depends on its input, so the instant of sampling depends on the signal. That is our reading of the third harmonic that dominates the error. We did not work the harmonic out from it by hand.
+
+We tried to discharge the gate earlier. Each change below was drawn, and measured with `signoff sim signoff/sar7.toml sampling --corner C --samples 0` on its working tree, none of which was committed. Changes 1 to 4 are on attempt 3 with its 13.24 um capacitor, change 5 on the committed 12.79 um one.
+
+| Change | sndr_db at ss_n40_1v62 | stress_v at ss_n40_1v98 | Worst device, terminals |
+|---|---|---|---|
+| none (attempt 3) | 56.96 | 2.016 | M29, hold7 to VDD |
+| 1. M12's gate and M13's source on track2 | 64.40 | 2.068 | M10, pgate to well |
+| 2. as 1, M3's gate on hold3 | 64.39 | 2.028 | M8, top to gate |
+| 3. as 2, M13 0.50 um long | 62.86 | 2.054 | M21, track4 to VDD |
+| 4. as 2, M7 4 um wide | not run | 2.048 | M21, track4 to VDD |
+| 5. as 2, M11's gate on track2 | 64.27 | 2.053 | M11, pgate to VSS |
+
+- Change 1 brings the SNDR back, but at a low input the gate now falls fast while the well floats between M2 letting go and M3 taking it at hold5, and the gate's edge pulls the well 0.087 V below VSS.
+- Change 2 takes the well at hold3. Now the gate rests on track2, which dips 0.029 V below VSS as TRK rises, while the top plate stands up to 0.03 V above VDD because the bottom plate rises as M11 and M12 fight.
+- Change 3 was meant to filter that dip, and change 4 to hold the bottom plate harder during the fight. In both, track4, which lost M12's gate and M13 as loads, dipped below VSS by 0.07 V. Change 4 also reached 2.044 V at ff_n40_1v98 (M9, gate to pgate).
+- Change 5 turns M11 on as M12 lets go, so that they no longer fight. Then pgate passes VDD as track2 falls, and pgate against the well and track4 against VDD reached 2.047 and 2.050 V.
+
+Every change that discharges the gate earlier raised stress_v at ss_n40_1v98 by 12 to 52 mV above attempt 3's, so the committed design keeps attempt 3's sequence and the SNDR that comes with it. Winning it back needs the gate's resting net to dip less as TRK rises than track2 does, with track4 kept as loaded as it is now. We did not find such a change in the time we had.
 
 ## Results
 
-The sections below, up to the generator notes, describe the design before the stress attempts, at commit 4f8ff9c with the 14.85 um capacitor and the narrower chain.
+The figures below are from the sign-off run of the working tree of commit d55d9ba, whose only change was to this file (`signoff run signoff/sar7.toml --only spec -j 2`), on the extracted bootstrap, cdac7 and comparator. The cell passed `signoff run signoff/sar7.toml --only drc,lvs,pex -j 1` on the same tree, at 830.8 um2 with 149.8 fF of wiring.
 
-The figures below are from the sign-off run of the working tree of commit 4f8ff9c (`signoff run signoff/sar7.toml --only spec -j 2`), on the extracted bootstrap, cdac7 and comparator.
+| Corner | sndr_db | hold_error_lsb | stress_v | Worst device, terminals | ron_ohm | boost_ratio (least, largest) | gain |
+|---|---|---|---|---|---|---|---|
+| tt | 61.16 | 0.100 | 1.832 | M6, bot to hold1 | 692 | 0.924, 0.950 | 0.830 |
+| ss_n40_1v62 | 56.88 | 0.108 | 1.669 | M15, hold1 to VDD | 717 | 0.927, 0.955 | 0.868 |
+| ss_125_1v62 | 57.57 | 0.133 | 1.658 | M6, bot to hold1 | 1173 | 0.924, 0.957 | 0.868 |
+| ss_n40_1v98 | 67.44 | 0.087 | 2.016 | M29, hold7 to VDD | 555 | 0.935, 0.957 | 0.868 |
+| ss_125_1v98 | 69.96 | 0.079 | 2.021 | M6, bot to hold1 | 934 | 0.933, 0.958 | 0.868 |
+| ff_n40_1v62 | 57.63 | 0.131 | 1.655 | M29, hold7 to VDD | 564 | 0.912, 0.942 | 0.785 |
+| ff_125_1v62 | 58.48 | 0.103 | 1.652 | M6, bot to hold1 | 909 | 0.906, 0.942 | 0.785 |
+| ff_n40_1v98 | 69.26 | 0.088 | 2.022 | M29, hold7 to VDD | 448 | 0.921, 0.945 | 0.785 |
+| ff_125_1v98 | 71.14 | 0.087 | 2.019 | M6, bot to hold1 | 731 | 0.915, 0.945 | 0.785 |
+| row | at least 55 | at most 0.25 | at most 1.98 | | | | |
 
-| Corner | sndr_db | hold_error_lsb | stress_v | ron_ohm | boost_ratio (least, largest) | gain |
-|---|---|---|---|---|---|---|
-| tt | 66.53 | 0.076 | 1.891 | 680 | 0.938, 0.959 | 0.830 |
-| ss_n40_1v62 | 61.11 | 0.106 | 1.754 | 698 | 0.944, 0.966 | 0.868 |
-| ss_125_1v62 | 61.67 | 0.084 | 1.759 | 1148 | 0.937, 0.967 | 0.868 |
-| ss_n40_1v98 | 67.58 | 0.067 | 2.091 | 547 | 0.949, 0.967 | 0.868 |
-| ss_125_1v98 | 72.10 | 0.073 | 2.083 | 923 | 0.944, 0.966 | 0.868 |
-| ff_n40_1v62 | 68.27 | 0.101 | 1.725 | 551 | 0.929, 0.952 | 0.784 |
-| ff_125_1v62 | 67.13 | 0.088 | 1.708 | 892 | 0.920, 0.950 | 0.784 |
-| ff_n40_1v98 | 68.20 | 0.088 | 2.081 | 442 | 0.937, 0.955 | 0.784 |
-| ff_125_1v98 | 73.25 | 0.087 | 2.066 | 724 | 0.926, 0.950 | 0.785 |
-| row | at least 55 | at most 0.25 | at most 1.98 | | | |
-
-sndr_db and hold_error_lsb hold at all nine corners, the worst at ss_n40_1v62 with 6.1 dB and 0.14 LSB to spare. The 6.25 MS/s run is the worse one for the SNDR at every corner, by 0.07 to 1.9 dB. The boost ratio stays above 0.9 everywhere, least at ff_125_1v62, as the sizing found. The full-scale gain of the array with the comparator on its top plate is 0.78 to 0.87, well below the plan's 0.85 to 0.9, because the re-sized comparator's input pair puts about 30 fF on the top plate.
-
-stress_v holds at tt and at 1.62 V, and misses by 0.09 to 0.11 V at the four 1.98 V corners. There the row's limit equals the supply, so a net that swings from rail to rail may not pass a rail at all. At those corners the nets of the control chain (hold1 to hold7) pass VDD or VSS by up to 0.05 to 0.11 V as their inverters switch, pgate by 0.04 to 0.06 V, and the well dips up to 0.03 V below VSS. Across the devices on the gate and the top plate the largest voltage at 1.98 V is 2.01 to 2.05 V, on M8 between the top plate and the gate. In the steady boosted phase these devices see 0.95 to 0.97 VDD, 1.88 to 1.92 V. We list the row as missed at the four corners. A CMOS gate's output passes its rail when its input switches, so the control chain cannot be brought under a limit equal to the supply, and the limit needs a decision on such transients.
+sndr_db and hold_error_lsb are met at all nine corners, the SNDR by 1.88 dB at ss_n40_1v62 and the hold error by 0.12 LSB at ss_125_1v62. The least boost ratio is 0.906 at ff_125_1v62, as the sizing set it. stress_v is met at tt and the 1.62 V corners and missed at the four 1.98 V corners by 36 to 42 mV. Against attempt 3 with its 13.24 um capacitor, the smaller capacitor moved stress_v by less than 2 mV at every 1.98 V corner (down at three, up by 0.04 mV at ss_n40_1v98, 2.01627 against 2.01623 V) and sndr_db by at most 0.17 dB (56.88 against 56.96 dB at ss_n40_1v62). The full-scale gain of the array with the comparator on its top plate is 0.78 to 0.87, below the plan's 0.85 to 0.9, because the comparator's input pair puts about 30 fF on the top plate.
 
 ### Hand comparisons
 
 These are held in tests/test_sampling_bench.py on the tt run of the sign-off run above (tests/fixtures/sampling_tt).
 
-- SNDR. The SNDR read from a least-squares sine fit of the same 64 held samples equals the spectral one (66.53 dB). The on-resistance changes by 15 ohm from one extreme of the swing to the other. As a change of the tracking lag R C dv/dt on about 200 fF, that distortion would stand 85 dB below the signal, and it would cancel between the sides. The held samples are 18 dB worse than that, so the switch's on-resistance does not set the SNDR. Their error is mostly the third harmonic (bin 29 of the 64-point record) at every corner. We did not trace it to a mechanism or compare it with a hand value, so this comparison is a bound, not a match.
-- Hold error. The feed-through of the open switches, 8.1e-4 of the differential input at 100 MHz, times the largest input change over a hold, is 0.084 LSB at tt. The difference of the two sides' leakage at the extremes drifts the held difference by 0.016 LSB over a hold, which may add or take away. The run shows 0.076 LSB, within 0.084 plus or minus 0.016. At the other corners the feed-through estimate spreads from 0.62 to 1.80 times the measured drift, the most at ff and 125 C. It is a small-signal figure at the middle of the swing, and the open switch's capacitance changes over the swing.
-- Stress. While tracking, the gate and the top plate stand the boost above the input and the other inner nets at the input, at VDD or at VSS, so the devices on the two boosted nets see the boost, 0.959 VDD or 1.727 V at tt. The run's largest voltage across those devices is 1.851 V on M8, 0.124 V above it.
+- SNDR. The SNDR read from a least-squares sine fit of the same 64 held samples equals the spectral one (61.16 dB). The on-resistance changes by 20.7 ohm from one extreme of the swing to the other. As a change of the tracking lag R C dv/dt on about 200 fF, that distortion would stand 82 dB below the signal, and it would cancel between the sides. The held samples are 21 dB worse than that, so the on-resistance does not set the SNDR, and this comparison is a bound, not a match. The error is mostly the third harmonic (bin 29 of the 64-point record, 61.7 dB below the signal at 6.25 MS/s, the next one 9.7 dB lower). Our reading of it is the signal-dependent opening described under SNDR at 1.62 V, which we traced by run at ss_n40_1v62 only. We have no hand value for it.
+- Hold error. The feed-through of the open switches, 8.1e-4 of the differential input at 100 MHz, times the largest input change over a hold, is 0.084 LSB at tt. The difference of the two sides' leakage at the extremes drifts the held difference by 0.016 LSB over a hold, which may add or take away. The run shows 0.100 LSB, 0.0008 LSB above 0.084 plus 0.016 and within the test's allowance of a tenth of the feed-through. At the other corners the feed-through estimate spreads from 0.60 to 1.80 times the measured drift, the most at ff and 125 C. It is a small-signal figure at the middle of the swing, and the open switch's capacitance changes over the swing.
+- Stress. While tracking, the gate and the top plate stand the boost above the input and the other inner nets at the input, at VDD or at VSS, so the devices on the two boosted nets see the boost, 0.950 VDD or 1.710 V at tt. The run's largest voltage across those devices is 1.832 V on M8, between the top plate and the gate, 0.122 V above it.
+
+### CPU time
+
+One sampling run (both rates, the AC runs and the on-resistance and leakage run) of the committed design took 38.7 s of CPU at tt and 41.0 s at ss_n40_1v62, within the budget of one CPU-minute. These are benches/sampling.sp run alone with one thread on copies of the tt and ss_n40_1v62 folders of the sign-off run above, with the sign-off's .spiceinit beside them, timed with /usr/bin/time (user and system time). Both printed the same figures as the sign-off run. Without that .spiceinit, which selects ngspice's HSPICE compatibility mode, the same runs took 31.0 and 33.2 s, and the ss_n40_1v62 figures moved in their fifth digit.
 
 ## Generator notes
 
