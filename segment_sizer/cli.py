@@ -24,7 +24,7 @@ def comparator_input(sizes, figures):
     return width * pair.l * figures.gate_f_um2 + width * figures.edge_f_um
 
 
-def _size(arguments):
+def _size_bootstrap(arguments):
     from .equations import kitdata, sampling
 
     folder = Path(arguments.folder)
@@ -86,7 +86,7 @@ def _cpu_seconds():
     return sum(usage.ru_utime + usage.ru_stime for usage in used)
 
 
-def _size(arguments):
+def _size_comparator(arguments):
     # scipy and the design equations load only for this command, so that the netlister
     # keeps to the standard library
     from . import spice
@@ -135,8 +135,10 @@ def main(argv=None):
     netlist.add_argument("--name", help="subcircuit name, by default the cell's")
     netlist.set_defaults(run=_netlist)
 
-    size = commands.add_parser("size", help="size a cell with ngspice and write its size table")
-    size.add_argument("cell", choices=["bootstrap"])
+    size = commands.add_parser("size", help="size a cell with its design equations and ngspice, and write its size table")
+    cells = size.add_subparsers(dest="cell", required=True)
+
+    size = cells.add_parser("bootstrap", help="the sampling switch and its boost capacitor for a load and a track window")
     size.add_argument("--out", default="cells/bootstrap.sizes")
     size.add_argument("--track-ns", type=float, default=24.0, help="track window at the faster rate")
     size.add_argument("--bits", type=int, default=7)
@@ -145,7 +147,7 @@ def main(argv=None):
     size.add_argument("--fixed-ff", type=float, default=5.0, help="wiring and wells on the gate node, first guess")
     size.add_argument("--extracted", help="extracted netlist of the drawn cell, whose boost ratio rescales the capacitor")
     size.add_argument("--folder", default="build/sizing/bootstrap")
-    size.set_defaults(run=_size)
+    size.set_defaults(run=_size_bootstrap)
 
     dac = commands.add_parser("dac", help="compile a capacitor DAC: netlist, GDS and LEF")
     dac.add_argument("--bits", type=int, required=True)
@@ -153,8 +155,7 @@ def main(argv=None):
     dac.add_argument("--out-dir", default="build/dac")
     dac.set_defaults(run=_dac)
 
-    size = commands.add_parser("size", help="size a cell for least energy at its noise limit")
-    size.add_argument("cell", choices=["comparator"])
+    size = cells.add_parser("comparator", help="least energy per comparison at the noise and decision-time limits")
     size.add_argument("--spec", required=True, help="limits, margins, variables and counts, such as cells/comparator.spec")
     size.add_argument("--start", default="cells/comparator.sizes", help="the table the equations start from")
     size.add_argument("--sizes", default="cells/comparator.sizes", help="the size table written on success")
@@ -164,7 +165,7 @@ def main(argv=None):
     size.add_argument("--jobs", type=int, choices=range(1, 5), default=4, metavar="1..4",
                       help="ngspice processes at once")
     size.add_argument("--equations-only", action="store_true", help="stop at the optimum of the equations")
-    size.set_defaults(run=_size)
+    size.set_defaults(run=_size_comparator)
 
     arguments = parser.parse_args(argv)
     try:
