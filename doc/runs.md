@@ -55,8 +55,9 @@ One run makes two AC analyses, two transients of 64 conversions (12.8 us at 5 MS
 |---|---|---|
 | benches/sampling.sp at tt, run alone with one thread on a copy of its folder of the sign-off run of the working tree of commit d55d9ba, with the sign-off's .spiceinit, timed with /usr/bin/time | 38.7 s (0.65 CPU-minutes) | 1 CPU-minute for both rates |
 | the same at ss_n40_1v62 | 41.0 s (0.68 CPU-minutes) | 1 CPU-minute for both rates |
+| the same at tt for the switch re-sized for the optimised comparator, from the sign-off run of commit 87f6009 | 34.5 s (0.58 CPU-minutes) | 1 CPU-minute for both rates |
 
-These are the committed design, attempt 3 of the stress work with the 12.79 um boost capacitor. Without the .spiceinit, so without ngspice's HSPICE compatibility mode, the same runs took 31.0 and 33.2 s. On the design of commit 4f8ff9c, before the stress attempts, the same timing from the run's own folder gave 33.1 s at tt and 37.5 s at ss_n40_1v62. Whether ngspice read the .spiceinit then was not recorded.
+The first two are attempt 3 of the stress work with the 12.79 um boost capacitor. Without the .spiceinit, so without ngspice's HSPICE compatibility mode, the same runs took 31.0 and 33.2 s. On the design of commit 4f8ff9c, before the stress attempts, the same timing from the run's own folder gave 33.1 s at tt and 37.5 s at ss_n40_1v62. Whether ngspice read the .spiceinit then was not recorded.
 
 With a 0.5 ns largest step in the long transients the same run at ss_125_1v62 took 66.6 s on the working tree of commit b9cfb80, over the budget. With 1 ns its figures moved by 0.08 dB of SNDR and less than 0.001 LSB and 0.001 V.
 
