@@ -73,10 +73,10 @@ def start_table(input_w=5.0, input_nf=4, tail_w=1.0):
 
 # STAND-IN NGSPICE
 
-def verified(sigma, decision, energy=150e-15, corners=CORNERS):
-    """A simulate.Verified with one worst sigma and decision time for each corner, given in corner order."""
+def simulated(sigma, decision, energy=150e-15, corners=CORNERS):
+    """A simulate.Simulated with one worst sigma and decision time for each corner, given in corner order."""
     sigma = dict(zip(corners, sigma))
     decision = dict(zip(corners, decision))
     results = {name: simulate.CornerResult(name, sigma[name], 0.925, decision[name], {0.6525: decision[name]},
                                            energy) for name in corners}
-    return simulate.Verified(Path("."), Path("comparator.spice"), None, results, 2 * len(corners))
+    return simulate.Simulated(Path("."), Path("comparator.spice"), None, results, 2 * len(corners))

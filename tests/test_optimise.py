@@ -2,7 +2,7 @@ import dataclasses
 
 import numpy
 import pytest
-from optimise_cases import CASES, CORNERS, StandIn, optimum, start_table, verified
+from optimise_cases import CASES, CORNERS, StandIn, optimum, start_table, simulated
 
 from segment_sizer import comparator as cells
 from segment_sizer import kit
@@ -170,7 +170,7 @@ def test_verdict_just_past_the_limits(sigma, decision, meets, banded):
     spec = read_spec()
     for order in (1, -1):
         # the worst corner first, then last
-        found = verified([sigma, 0.5e-3, 0.4e-3][::order], [decision, 1e-9, 2e-9][::order])
+        found = simulated([sigma, 0.5e-3, 0.4e-3][::order], [decision, 1e-9, 2e-9][::order])
         assert optimiser.verdict(spec, found) == (meets, banded)
         assert found.worst_sigma == sigma and found.worst_decision == decision
 
@@ -188,16 +188,16 @@ def test_worst_corner_in_both_orders(order):
 def test_refinement_chooses_the_least_energy_that_meets():
     spec = read_spec(ngspice_count=24)
     figures = iter([
-        verified([0.5e-3] * 3, [2e-9] * 3, energy=300e-15),  # the starting table
-        verified([0.95e-3, 0.6e-3, 0.5e-3], [3e-9] * 3, energy=150e-15),  # misses the noise
-        verified([0.85e-3, 0.6e-3, 0.5e-3], [3e-9] * 3, energy=170e-15),
+        simulated([0.5e-3] * 3, [2e-9] * 3, energy=300e-15),  # the starting table
+        simulated([0.95e-3, 0.6e-3, 0.5e-3], [3e-9] * 3, energy=150e-15),  # misses the noise
+        simulated([0.85e-3, 0.6e-3, 0.5e-3], [3e-9] * 3, energy=170e-15),
     ])
     numbers = []
 
-    def verify(sizes, number):
+    def run_table(sizes, number):
         numbers.append(number)
         return next(figures)
-    result = optimiser.optimise(spec, StandIn(), list(CORNERS), LIMITS, start_table(), verify)
+    result = optimiser.optimise(spec, StandIn(), list(CORNERS), LIMITS, start_table(), run_table)
     assert numbers == [0, 1, 2]
     assert result.chosen.number == 2 and result.accepted
     assert result.ngspice_runs == 18 and result.start.worst_sigma == 0.5e-3
@@ -210,8 +210,8 @@ def test_refinement_chooses_the_least_energy_that_meets():
 def test_refinement_takes_the_least_energy_in_both_orders(energies, chosen):
     # both rounds meet below the band, so the refinement runs on to the count
     spec = read_spec(ngspice_count=18)
-    figures = iter([verified([0.5e-3] * 3, [2e-9] * 3, energy=300e-15)]
-                   + [verified([0.7e-3, 0.6e-3, 0.5e-3], [3e-9] * 3, energy=energy) for energy in energies])
+    figures = iter([simulated([0.5e-3] * 3, [2e-9] * 3, energy=300e-15)]
+                   + [simulated([0.7e-3, 0.6e-3, 0.5e-3], [3e-9] * 3, energy=energy) for energy in energies])
     result = optimiser.optimise(spec, StandIn(), list(CORNERS), LIMITS, start_table(),
                                 lambda sizes, number: next(figures))
     assert len(result.rounds) == 2 and not result.accepted
@@ -221,17 +221,17 @@ def test_refinement_takes_the_least_energy_in_both_orders(energies, chosen):
 def test_refinement_that_never_meets_fails():
     spec = read_spec(ngspice_count=12)
 
-    def verify(sizes, number):
-        return verified([0.95e-3] * 3, [3e-9] * 3)
+    def run_table(sizes, number):
+        return simulated([0.95e-3] * 3, [3e-9] * 3)
     with pytest.raises(optimiser.OptimiseError, match="no extracted table met .* in 12 ngspice runs"):
-        optimiser.optimise(spec, StandIn(), list(CORNERS), LIMITS, start_table(), verify)
+        optimiser.optimise(spec, StandIn(), list(CORNERS), LIMITS, start_table(), run_table)
 
 
 def test_ngspice_count_without_a_round_fails():
     spec = read_spec(ngspice_count=8)
     with pytest.raises(optimiser.OptimiseError, match="leaves no round after the 6 runs"):
         optimiser.optimise(spec, StandIn(), list(CORNERS), LIMITS, start_table(),
-                           lambda sizes, number: verified([0.5e-3] * 3, [2e-9] * 3))
+                           lambda sizes, number: simulated([0.5e-3] * 3, [2e-9] * 3))
 
 
 # SPEC FILE

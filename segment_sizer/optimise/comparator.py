@@ -409,7 +409,7 @@ class Round:
     sizes: dict
     predicted: Assessment  # the corrected equations that chose the table
     equations: Assessment  # the equations alone on the table's own extracted wiring
-    verified: object  # simulate.Verified
+    simulated: object  # simulate.Simulated
 
 
 @dataclass
@@ -422,52 +422,52 @@ class Result:
     model_evaluations: int
     corner_runs: int
     ngspice_runs: int
-    start: object = None  # simulate.Verified of the starting table, None when only the equations were run
+    start: object = None  # simulate.Simulated of the starting table, None when only the equations were run
 
 
-def verdict(spec, verified):
+def verdict(spec, simulated):
     """Whether a simulated table meets the limits less their margins, and whether it lies in the noise band."""
-    meets = verified.worst_sigma <= spec.noise_accept and verified.worst_decision <= spec.decision_accept
-    return meets, meets and verified.worst_sigma >= spec.noise_floor
+    meets = simulated.worst_sigma <= spec.noise_accept and simulated.worst_decision <= spec.decision_accept
+    return meets, meets and simulated.worst_sigma >= spec.noise_floor
 
 
-def corrections(verified, equations):
+def corrections(simulated, equations):
     """ngspice over the equations at each corner's worst common mode, for noise and decision time."""
     return Corrections(
         noise={corner: result.sigma / float(numpy.max(equations.sigma[corner]))
-               for corner, result in verified.corners.items()},
+               for corner, result in simulated.corners.items()},
         decision={corner: result.decision - float(numpy.max(equations.decision[corner]))
-                  for corner, result in verified.corners.items()},
+                  for corner, result in simulated.corners.items()},
     )
 
 
-def optimise(spec, fast, corner_names, limits, start, verify=None):
+def optimise(spec, fast, corner_names, limits, start, run_table=None):
     """The least-energy table: the equations alone, then rounds of ngspice on extracted tables.
 
-    verify(sizes, number) draws, extracts and simulates a table and returns a
-    simulate.Verified. Without it only the equations are run.
+    run_table(sizes, number) draws, extracts and simulates a table and returns a
+    simulate.Simulated. Without it only the equations are run.
     """
     fitting(start, limits, spec)
     problem = Problem(spec, fast, corner_names, limits)
     first = model_stage(problem, start)
-    if verify is None:
+    if run_table is None:
         return Result(first.sizes, first, [], None, problem.meets(first.assessment), problem.evaluations,
                       problem.corner_runs, 0)
     # The starting table goes through the same runs, so that the report sets the sized
     # table beside it on one footing.
-    before = verify(start, 0)
+    before = run_table(start, 0)
     rounds, runs = [], before.runs
     per_table = before.runs
     sizes, predicted = first.sizes, first.assessment
     while runs + per_table <= spec.ngspice_count:
-        verified = verify(sizes, len(rounds) + 1)
-        runs += verified.runs
-        problem.set_wiring(verified.wiring)
+        simulated = run_table(sizes, len(rounds) + 1)
+        runs += simulated.runs
+        problem.set_wiring(simulated.wiring)
         problem.corrections = Corrections()
         alone = problem.assess(sizes)
-        problem.corrections = corrections(verified, alone)
-        rounds.append(Round(len(rounds) + 1, sizes, predicted, alone, verified))
-        if verdict(spec, verified)[1]:
+        problem.corrections = corrections(simulated, alone)
+        rounds.append(Round(len(rounds) + 1, sizes, predicted, alone, simulated))
+        if verdict(spec, simulated)[1]:
             break
         try:
             following = model_stage(problem, sizes)
@@ -479,16 +479,16 @@ def optimise(spec, fast, corner_names, limits, start, verify=None):
     if not rounds:
         raise OptimiseError(f"{spec.source}: count.ngspice = {spec.ngspice_count} leaves no round after the "
                             f"{per_table} runs of the starting table")
-    met = [done for done in rounds if verdict(spec, done.verified)[0]]
+    met = [done for done in rounds if verdict(spec, done.simulated)[0]]
     if not met:
-        worst = min(rounds, key=lambda done: max(done.verified.worst_sigma / spec.noise_accept,
-                                                 done.verified.worst_decision / spec.decision_accept))
+        worst = min(rounds, key=lambda done: max(done.simulated.worst_sigma / spec.noise_accept,
+                                                 done.simulated.worst_decision / spec.decision_accept))
         raise OptimiseError(
             f"no extracted table met {spec.source} in {runs} ngspice runs: the closest, round {worst.number}, "
-            f"has {worst.verified.worst_sigma * 1e3:.4g} mV against {spec.noise_accept * 1e3:.4g} mV and "
-            f"{worst.verified.worst_decision * 1e9:.4g} ns against {spec.decision_accept * 1e9:.4g} ns")
-    banded = [done for done in met if verdict(spec, done.verified)[1]]
-    chosen = min(banded or met, key=lambda done: done.verified.corners[spec.energy_corner].energy)
+            f"has {worst.simulated.worst_sigma * 1e3:.4g} mV against {spec.noise_accept * 1e3:.4g} mV and "
+            f"{worst.simulated.worst_decision * 1e9:.4g} ns against {spec.decision_accept * 1e9:.4g} ns")
+    banded = [done for done in met if verdict(spec, done.simulated)[1]]
+    chosen = min(banded or met, key=lambda done: done.simulated.corners[spec.energy_corner].energy)
     return Result(chosen.sizes, first, rounds, chosen, bool(banded), problem.evaluations, problem.corner_runs, runs,
                   before)
 
@@ -527,17 +527,17 @@ def size(spec_path, start_path, limits_path, folder, jobs, equations_only=False,
     fast = fast_model(corners, jobs)
     folder = Path(folder)
 
-    def verify(sizes, number):
-        return simulate.verify(sizes, folder / (f"round_{number}" if number else "start"),
-                               [corners[name] for name in corner_names], jobs, limits_path, origin)
+    def run_table(sizes, number):
+        return simulate.run_table(sizes, folder / (f"round_{number}" if number else "start"),
+                                  [corners[name] for name in corner_names], jobs, limits_path, origin)
     present = fast.wiring
-    result = optimise(spec, fast, corner_names, limits, start, None if equations_only else verify)
+    result = optimise(spec, fast, corner_names, limits, start, None if equations_only else run_table)
     if result.chosen is not None:
-        fast.wiring = result.chosen.verified.wiring
+        fast.wiring = result.chosen.simulated.wiring
     capacitance = fast.input_capacitance(result.sizes, spec.energy_corner, spec.common_modes)
     measured = wiring = None
     if result.chosen is not None:
-        netlist = result.chosen.verified.netlist
+        netlist = result.chosen.simulated.netlist
         wiring = simulate.input_wiring(netlist.read_text(), str(netlist))
         vmid = float(fast.preamp(result.sizes, spec.energy_corner, [spec.energy_cm]).vmid[0])
         measured = simulate.input_capacitance(netlist, corners[spec.energy_corner], spec.energy_cm, vmid,

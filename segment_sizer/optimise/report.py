@@ -31,18 +31,18 @@ def rounds_table(spec, rounds):
     for done in rounds:
         sigma, sigma_corner = done.predicted.worst_sigma()
         decision, decision_corner = done.predicted.worst_decision()
-        verified = done.verified
-        meets, banded = verdict(spec, verified)
+        simulated = done.simulated
+        meets, banded = verdict(spec, simulated)
         lines.append(
             f"| {done.number} | {_size(done.sizes['input'])} | {_size(done.sizes['tail'])} "
             f"| {_size(done.sizes['latch_tail'])} | {sigma * 1e3:.3f} ({sigma_corner}) "
-            f"| {verified.worst_sigma * 1e3:.3f} | {decision * 1e9:.2f} ({decision_corner}) "
-            f"| {verified.worst_decision * 1e9:.2f} | {verified.corners[spec.energy_corner].energy * 1e15:.1f} "
+            f"| {simulated.worst_sigma * 1e3:.3f} | {decision * 1e9:.2f} ({decision_corner}) "
+            f"| {simulated.worst_decision * 1e9:.2f} | {simulated.corners[spec.energy_corner].energy * 1e15:.1f} "
             f"| {'yes' if meets else 'no'} | {'yes' if banded else 'no'} |")
     return lines
 
 
-def corners_table(sized, sizes, verified, fast, label):
+def corners_table(sized, sizes, simulated, fast, label):
     """Equations alone beside ngspice for one table, corner by corner."""
     spec = sized.spec
     lines = [
@@ -50,7 +50,7 @@ def corners_table(sized, sizes, verified, fast, label):
         f"| Worst at (V) | Decision, {label} (ns) | Decision, ngspice (ns) |",
         "|---|---|---|---|---|---|---|---|",
     ]
-    for name, result in verified.corners.items():
+    for name, result in simulated.corners.items():
         energy = fast.energy(sizes, name, spec.energy_cm)
         figures = fast.corner(sizes, name, spec.common_modes, spec.common_modes)
         lines.append(
@@ -131,12 +131,12 @@ def text(sized, cpu_seconds, command):
     ]
     if result.rounds:
         lines += ["", "## Starting table and sized table, ngspice", ""]
-        lines += before_after_table(result.start, result.chosen.verified)
+        lines += before_after_table(result.start, result.chosen.simulated)
         lines += ["", "## Rounds", ""] + rounds_table(spec, result.rounds)
         first_round = result.rounds[0]
         lines += ["", "## First round, the equations' optimum", ""]
-        lines += corners_table(sized, first_round.sizes, first_round.verified, sized.fast, "equations")
+        lines += corners_table(sized, first_round.sizes, first_round.simulated, sized.fast, "equations")
         lines += ["", "## Sized table", ""]
-        lines += corners_table(sized, result.sizes, result.chosen.verified, sized.fast, "equations")
+        lines += corners_table(sized, result.sizes, result.chosen.simulated, sized.fast, "equations")
     lines += ["", f"## Input capacitance per side at {spec.energy_corner}", ""] + capacitance_lines(sized)
     return "\n".join(lines) + "\n"

@@ -34,7 +34,7 @@ class CornerResult:
 
 
 @dataclass(frozen=True)
-class Verified:
+class Simulated:
     """An extracted size table through the noise bench and the energy deck at every corner."""
     folder: Path
     netlist: Path  # the extracted comparator
@@ -135,7 +135,7 @@ def run_benches(netlist, corners, folder, jobs):
     return results
 
 
-def verify(sizes, folder, corners, jobs, limits_path=cells.LIMITS, origin=None):
+def run_table(sizes, folder, corners, jobs, limits_path=cells.LIMITS, origin=None):
     """Writes, draws, extracts and simulates one size table in its own folder."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -153,7 +153,7 @@ def verify(sizes, folder, corners, jobs, limits_path=cells.LIMITS, origin=None):
     except comparator.ComparatorError as error:
         raise SimulationError(str(error)) from None
     results = run_benches(netlist, corners, folder / "benches", jobs)
-    return Verified(folder, netlist, wiring, results, RUNS_PER_CORNER * len(results))
+    return Simulated(folder, netlist, wiring, results, RUNS_PER_CORNER * len(results))
 
 
 # INPUT CAPACITANCE

@@ -39,7 +39,7 @@ class Spec:
 
     @property
     def noise_accept(self):
-        """Highest noise that a verified table may show."""
+        """Highest noise that a simulated table may show."""
         return self.noise_limit * (1 - self.noise_margin[0])
 
     @property
