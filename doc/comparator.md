@@ -321,7 +321,7 @@ The DAC's top plate sees the gate of the input pair on each side. `make size` me
 
 Over 0.6525 to 0.925 V at tt the device tables give the pair's gate 5.54 to 5.63 fF while tracking and 6.63 to 7.18 fF while evaluating, the most at the top of the range.
 
-The DAC compiler's plan (EXTERNAL_LOAD in segment_sizer/dac/plan.py) takes 8 fF for the comparator and the sampling switch together, about 6 fF of it for the comparator. The sized comparator alone presents 8.8 fF per side while tracking and 11.1 fF while evaluating, 2.8 to 5.1 fF more than its share and more than the whole 8 fF before the switch is counted. The extracted wiring is most of the excess, so the top-plate gain of the plan must be recomputed with these figures.
+The DAC compiler's plan (EXTERNAL_LOAD in segment_sizer/dac/plan.py) takes 8 fF for the comparator and the sampling switch together, about 6 fF of it for the comparator. The sized comparator alone presents 8.8 fF per side while tracking and 11.1 fF while evaluating, 2.8 to 5.1 fF more than its share and more than the whole 8 fF before the switch is counted. The extracted wiring is most of the excess, so the top-plate gain of the plan must be recomputed with these figures. Until then the plan's figure is listed as model:dac:external_load on signoff/pending. The sampling bench, which loads the extracted cdac7 with the extracted comparator, gives a full-scale gain of 0.84 to 0.91 over the corners (doc/bootstrap.md, Results).
 
 ## Fault
 

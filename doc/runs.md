@@ -61,7 +61,7 @@ The first two are attempt 3 of the stress work with the 12.79 um boost capacitor
 
 With a 0.5 ns largest step in the long transients the same run at ss_125_1v62 took 66.6 s on the working tree of commit b9cfb80, over the budget. With 1 ns its figures moved by 0.08 dB of SNDR and less than 0.001 LSB and 0.001 V.
 
-`signoff run signoff/sar7.toml --only spec -j 2`, with the 49 noise runs and the 9 sampling runs on two cores, took 874 s on the working tree of commit 4f8ff9c and 1009 s on that of commit d55d9ba, while other work shared the machine. The CI wall time with this bench has not been measured.
+`signoff run signoff/sar7.toml --only spec -j 2`, with the 49 noise runs and the 9 sampling runs on two cores, took 874 s on the working tree of commit 4f8ff9c and 1009 s on that of commit d55d9ba, while other work shared the machine. In the CI run of commit 84b8761 (CI, below) the spec check with the noise, linearity and sampling benches took 294 s and the whole run 11 min 56 s.
 
 ## CI
 
@@ -71,6 +71,9 @@ With a 0.5 ns largest step in the long transients the same run at ss_125_1v62 to
 | .ci/run of commit 4e18356 on a clean clone, empty HOME | 5 min 4 s | 28.9 min | SIGNOFF OPEN, pytest 71 passed |
 | .ci/run of commit 875bebd on a clean clone, empty HOME, while other jobs loaded the machine | 7 min 8 s | 31.8 min | SIGNOFF OPEN, pytest 298 passed |
 | .ci/run of commit 755516c on a clean clone, empty HOME, while other jobs loaded the machine | 6 min 38 s | 27.5 min | SIGNOFF OPEN, pytest 487 passed, equation checks 62 CPU-s |
+| .ci/run of commit 1547284 (the optimised comparator) on a clean clone, empty HOME, while other jobs loaded the machine | 8 min 10 s | 33.3 min | SIGNOFF OPEN, pytest 541 passed, quarter-width fault caught |
+| .ci/run of commit 1834e78 (with the DACs and the linearity bench) on a clean clone, empty HOME, while other jobs loaded the machine | 11 min 46 s | 38.3 min | SIGNOFF OPEN, pytest 669 passed, faults 3 of 3 |
+| .ci/run of commit 84b8761 (with the sampling switch and its bench) on a clean clone, empty HOME | 11 min 56 s | 43.9 min | SIGNOFF OPEN, pytest 798 passed, spec check 294 s, faults 3 of 3 in 115 s |
 | .ci/run of commit 13c74f0 (the DACs merged) on a clean clone, empty HOME, while other jobs loaded the machine | 14 min 15 s | 37.1 min | SIGNOFF OPEN, pytest 615 passed in 128 s, spec 347 s, three faults 156 s |
 
 Within the first run the virtual environment and the layout build took under a minute, pytest 9.3 s, DRC 8 s, LVS and extraction 1 s each, the spec check 212 s and the quarter-width fault 48 s. In the run of commit 875bebd pytest took 44.5 s, the layouts of the comparator and its three boundary cells a few seconds, and the quarter-width fault 56 s. The 60-minute limit leaves room for the benches still to come.
