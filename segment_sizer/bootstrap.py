@@ -2,7 +2,7 @@ import math
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import kit, spice
+from . import kit, numbers, spice, tables
 
 PORTS = ("IN", "OUT", "TRK", "VDD", "VSS")
 
@@ -245,33 +245,17 @@ def size(load_f, track_s, bits, figures, mim, ratio=MIN_RATIO, margin=RATIO_MARG
 # SIZE TABLE
 
 def _number(text, where):
-    try:
-        value = float(text)
-    except ValueError:
-        raise SizeError(f"{where}: {text!r} is not a number") from None
-    if not math.isfinite(value):
-        raise SizeError(f"{where}: {text!r} is not a finite number")
-    return value
+    return numbers.finite(text, where, SizeError)
 
 
 def _on_grid(value):
-    steps = value / kit.GRID
-    return abs(steps - round(steps)) < 1e-6
+    return tables.on_grid(value)
 
 
 def parse_sizes(text, source="size table"):
     sizes = {}
-    for number, line in enumerate(text.splitlines(), 1):
-        line = line.split("#", 1)[0].strip()
-        if not line:
-            continue
-        where = f"{source}:{number}"
-        fields = line.split()
-        if len(fields) != 5:
-            raise SizeError(f"{where}: expected group, device, w, l and nf, got {len(fields)} fields")
+    for where, fields in tables.rows(text, source, ("group", "device", "w", "l", "nf"), GROUPS, SizeError):
         group, device, w_text, l_text, nf_text = fields
-        if group not in GROUPS:
-            raise SizeError(f"{where}: unknown group {group!r}")
         if group in sizes:
             raise SizeError(f"{where}: group {group!r} is given twice")
         if device != GROUPS[group]:
@@ -292,9 +276,7 @@ def parse_sizes(text, source="size table"):
         if not (_on_grid(w) and _on_grid(l)):
             raise SizeError(f"{where}: w and l must lie on the {kit.GRID} um grid")
         sizes[group] = Size(device, w, l, 1)
-    missing = [group for group in GROUPS if group not in sizes]
-    if missing:
-        raise SizeError(f"{source}: missing groups {', '.join(missing)}")
+    tables.check_groups(sizes, GROUPS, source, SizeError)
     return sizes
 
 

@@ -1,7 +1,7 @@
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import kit, numbers
+from . import kit, numbers, tables
 
 PORTS = ("CLK", "INP", "INN", "Q", "QB", "VDD", "VSS")
 
@@ -92,8 +92,7 @@ class Size:
 
 
 def _on_grid(value):
-    steps = value / kit.GRID
-    return abs(steps - round(steps)) < 1e-6
+    return tables.on_grid(value)
 
 
 def _number(text, where):
@@ -107,23 +106,11 @@ def _fingers(text, where):
 
 
 def _rows(text, source, columns):
-    for number, line in enumerate(text.splitlines(), 1):
-        line = line.split("#", 1)[0].strip()
-        if not line:
-            continue
-        where = f"{source}:{number}"
-        fields = line.split()
-        if len(fields) != len(columns):
-            raise SizeError(f"{where}: expected {', '.join(columns[:-1])} and {columns[-1]}, got {len(fields)} fields")
-        if fields[0] not in GROUPS:
-            raise SizeError(f"{where}: unknown group {fields[0]!r}")
-        yield where, fields
+    return tables.rows(text, source, columns, GROUPS, SizeError)
 
 
 def _missing(found, source):
-    missing = [group for group in GROUPS if group not in found]
-    if missing:
-        raise SizeError(f"{source}: missing groups {', '.join(missing)}")
+    tables.check_groups(found, GROUPS, source, SizeError)
 
 
 def parse_limits(text, source="limits table"):

@@ -157,7 +157,7 @@ def test_decision_just_past_the_limit(tmp_path, scale, feasible):
             run()
 
 
-# VERIFIED TABLES
+# SIMULATED TABLES
 
 @pytest.mark.parametrize("sigma, decision, meets, banded", [
     (0.8999e-3, 4.0e-9, True, True),
