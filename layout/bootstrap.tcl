@@ -30,27 +30,9 @@ set mim_side {6.0 20.0}      ;# a smaller plate would not span the channel
 
 proc read_sizes {path} {
     global kinds finger_width finger_length mim_side
-    if {![file isfile $path]} {
-        error "$path is missing"
-    }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-
     set sizes [dict create]
-    set number 0
-    foreach line [split $text \n] {
-        incr number
-        set fields [regexp -all -inline {\S+} [lindex [split $line #] 0]]
-        if {[llength $fields] == 0} continue
-        set where "$path:$number"
-        if {[llength $fields] != 5} {
-            error "$where: expected group, device, w, l and nf, got [llength $fields] fields"
-        }
+    foreach {where fields} [table_rows $path "size table" {group device w l nf}] {
         lassign $fields group device w l nf
-        if {![dict exists $kinds $group]} {
-            error "$where: unknown group '$group'"
-        }
         if {[dict exists $sizes $group]} {
             error "$where: group '$group' is given twice"
         }

@@ -19,34 +19,6 @@ set kinds {
 }
 
 # place and fields of every row of a table
-proc table_rows {path what columns} {
-    global kinds
-    if {![file isfile $path]} {
-        error "$what $path is missing"
-    }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-
-    set rows {}
-    set number 0
-    foreach line [split $text \n] {
-        incr number
-        set fields [regexp -all -inline {\S+} [lindex [split $line #] 0]]
-        if {[llength $fields] == 0} continue
-        set where "$path:$number"
-        if {[llength $fields] != [llength $columns]} {
-            error "$where: expected [join [lrange $columns 0 end-1] {, }] and [lindex $columns end],\
-                got [llength $fields] fields"
-        }
-        if {![dict exists $kinds [lindex $fields 0]]} {
-            error "$where: unknown group '[lindex $fields 0]'"
-        }
-        lappend rows $where $fields
-    }
-    return $rows
-}
-
 proc all_groups {found path} {
     global kinds
     set missing {}
