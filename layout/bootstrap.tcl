@@ -33,14 +33,7 @@ proc read_sizes {path} {
     set sizes [dict create]
     foreach {where fields} [table_rows $path "size table" {group device w l nf}] {
         lassign $fields group device w l nf
-        if {[dict exists $sizes $group]} {
-            error "$where: group '$group' is given twice"
-        }
-        if {$device ne [dict get $kinds $group]} {
-            error "$where: group '$group' must be an [dict get $kinds $group], not '$device'"
-        }
-        number $w $where
-        number $l $where
+        size_row $sizes $where $group $device $w $l
         if {$nf ne "1"} {
             error "$where: group '$group' has '$nf' fingers; the layout draws exactly 1"
         }
@@ -66,15 +59,7 @@ proc read_sizes {path} {
         }
         dict set sizes $group [dict create kind $device w $w l $l nf 1]
     }
-    set missing {}
-    foreach group [dict keys $kinds] {
-        if {![dict exists $sizes $group]} {
-            lappend missing $group
-        }
-    }
-    if {[llength $missing] > 0} {
-        error "$path: missing groups [join $missing {, }]"
-    }
+    all_groups $sizes $path
     return $sizes
 }
 

@@ -45,6 +45,32 @@ proc table_rows {path what columns} {
     return $rows
 }
 
+proc all_groups {found path} {
+    global kinds
+    set missing {}
+    foreach group [dict keys $kinds] {
+        if {![dict exists $found $group]} {
+            lappend missing $group
+        }
+    }
+    if {[llength $missing] > 0} {
+        error "$path: missing groups [join $missing {, }]"
+    }
+}
+
+# A size row's group may stand once and must be of its kind, with numbers for w and l.
+proc size_row {sizes where group device w l} {
+    global kinds
+    if {[dict exists $sizes $group]} {
+        error "$where: group '$group' is given twice"
+    }
+    if {$device ne [dict get $kinds $group]} {
+        error "$where: group '$group' must be an [dict get $kinds $group], not '$device'"
+    }
+    number $w $where
+    number $l $where
+}
+
 proc fingers {value where} {
     if {![regexp {^[0-9]+$} $value] || [scan $value %d] < 1} {
         error "$where: finger count '$value' is not a whole number of at least 1"

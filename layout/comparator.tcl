@@ -19,19 +19,6 @@ set kinds {
 }
 
 # place and fields of every row of a table
-proc all_groups {found path} {
-    global kinds
-    set missing {}
-    foreach group [dict keys $kinds] {
-        if {![dict exists $found $group]} {
-            lappend missing $group
-        }
-    }
-    if {[llength $missing] > 0} {
-        error "$path: missing groups [join $missing {, }]"
-    }
-}
-
 proc read_limits {path} {
     global kit_width kit_length
     set limits [dict create]
@@ -67,14 +54,7 @@ proc read_sizes {path limits} {
     set sizes [dict create]
     foreach {where fields} [table_rows $path "size table" {group device w l nf}] {
         lassign $fields group device w l nf
-        if {[dict exists $sizes $group]} {
-            error "$where: group '$group' is given twice"
-        }
-        if {$device ne [dict get $kinds $group]} {
-            error "$where: group '$group' must be an [dict get $kinds $group], not '$device'"
-        }
-        number $w $where
-        number $l $where
+        size_row $sizes $where $group $device $w $l
         set nf [fingers $nf $where]
         dict with limits $group {}
         if {$nf > $nf_max} {

@@ -281,12 +281,7 @@ def parse_sizes(text, source="size table"):
 
 
 def read_sizes(path=SIZES):
-    path = Path(path)
-    try:
-        text = path.read_text()
-    except FileNotFoundError:
-        raise SizeError(f"{path} is missing") from None
-    return parse_sizes(text, str(path))
+    return parse_sizes(tables.text_of(path, SizeError), str(path))
 
 
 def table(sizes, heading):

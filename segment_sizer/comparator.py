@@ -138,12 +138,7 @@ def parse_limits(text, source="limits table"):
 
 
 def read_limits(path=LIMITS):
-    path = Path(path)
-    try:
-        text = path.read_text()
-    except FileNotFoundError:
-        raise SizeError(f"limits table {path} is missing") from None
-    return parse_limits(text, str(path))
+    return parse_limits(tables.text_of(path, SizeError, "limits table "), str(path))
 
 
 def parse_sizes(text, limits, source="size table"):
@@ -176,12 +171,7 @@ def parse_sizes(text, limits, source="size table"):
 
 def read_sizes(path, limits_path=LIMITS):
     limits = read_limits(limits_path)
-    path = Path(path)
-    try:
-        text = path.read_text()
-    except FileNotFoundError:
-        raise SizeError(f"{path} is missing") from None
-    return parse_sizes(text, limits, str(path))
+    return parse_sizes(tables.text_of(path, SizeError), limits, str(path))
 
 
 def netlist(sizes, source, cell="comparator"):

@@ -1,3 +1,5 @@
+from pathlib import Path
+
 from . import kit
 
 
@@ -25,3 +27,12 @@ def check_groups(found, groups, source, error):
     missing = [group for group in groups if group not in found]
     if missing:
         raise error(f"{source}: missing groups {', '.join(missing)}")
+
+
+def text_of(path, error, what=""):
+    """A table file's text, or the given error when it is missing."""
+    path = Path(path)
+    try:
+        return path.read_text()
+    except FileNotFoundError:
+        raise error(f"{what}{path} is missing") from None
