@@ -23,19 +23,21 @@ LIMITS := cells/comparator.limits
 BOUNDARIES := $(patsubst tests/cases/sizes/boundary_%.sizes,comparator_%,$(wildcard tests/cases/sizes/boundary_*.sizes))
 
 # NETLISTS
+NETLISTER := segment_sizer/kit.py segment_sizer/numbers.py segment_sizer/tables.py segment_sizer/cli.py
+
 netlists: cells/comparator.spice $(BOUNDARIES:%=build/spice/%.spice) $(DAC_CELLS:%=build/dac/%.spice) cells/bootstrap.spice
 
 # The netlister needs only the standard library, so a fault copy can rebuild
 # without the virtual environment.
-cells/comparator.spice: cells/comparator.sizes $(LIMITS) segment_sizer/comparator.py
+cells/comparator.spice: cells/comparator.sizes $(LIMITS) segment_sizer/comparator.py $(NETLISTER)
 	$(PYTHON) -m segment_sizer.cli netlist comparator --sizes $< --limits $(LIMITS) --out $@
 
-build/spice/comparator_%.spice: tests/cases/sizes/boundary_%.sizes $(LIMITS) segment_sizer/comparator.py
+build/spice/comparator_%.spice: tests/cases/sizes/boundary_%.sizes $(LIMITS) segment_sizer/comparator.py $(NETLISTER)
 	$(PYTHON) -m segment_sizer.cli netlist comparator --sizes $< --limits $(LIMITS) --name comparator_$* --out $@
 
 # The size table comes from `segment-sizer size bootstrap`, which runs ngspice,
 # so it is committed and only the netlist is made here.
-cells/bootstrap.spice: cells/bootstrap.sizes segment_sizer/bootstrap.py
+cells/bootstrap.spice: cells/bootstrap.sizes segment_sizer/bootstrap.py $(NETLISTER)
 	$(PYTHON) -m segment_sizer.cli netlist bootstrap --sizes $< --out $@
 
 # The compiler writes the netlist, GDS and LEF of one size together. It runs as a

@@ -347,7 +347,7 @@ The pair's part agrees within 8 % everywhere and the window within 10 %. The sec
 
 #### The miss at ss_n40_1v62 and 0.6525 V
 
-The row is `model:noise:comparator:ss_n40_1v62  0.6525 V predicted 0.2708 mV, ngspice 0.3713 mV (+37.1 %, tolerance 20 %)` and stays listed. The pair and reset parts agree, and the second stage is 0.053 mV in the model against 0.257 mV in the bench.
+On the hand-sized comparator the row was `model:noise:comparator:ss_n40_1v62  0.6525 V predicted 0.2708 mV, ngspice 0.3713 mV (+37.1 %, tolerance 20 %)`. On the optimised comparator (doc/comparator.md, Sizing) the nine-corner run of `python3 -m segment_sizer.equations.check --pending signoff/pending` on the tree of commit 5ce0d3c (doc/equations_tables.md) meets there, +7.5 % at 0.6525 V, and misses the noise at ff_n40_1v98 and 0.6525 V instead, +20.7 %, listed as model:noise:comparator:ff_n40_1v98. The study below is of the hand-sized table. The pair and reset parts agree, and the second stage is 0.053 mV in the model against 0.257 mV in the bench.
 
 We looked into it with diagnostic runs outside the check, on the working tree of commit e01aa6f: copies of benches/noise.sp (not committed) that hold only 0.6525 V at ss_n40_1v62 and move the bench's second charge kick on outp from Ta (1.5 ns) to 0.75, 0.87, 1.13, 1.27 and 1.4 Ta. Each kick gives h_out exactly at its own time. The model's h_out comes from its node equations at commit f7a5598.
 
