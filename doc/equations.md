@@ -370,4 +370,4 @@ The model ends at the trip point and the latch's early regeneration, so the deci
 
 ## Checks in CI and characterisation
 
-The CI part of the checks, `python3 -m segment_sizer.equations.check --corner tt --corner ss_125_1v62 --pending signoff/pending`, took 74 CPU-s (1.2 CPU-minutes, user and system time of the command and its ngspice runs from empty build/devices and build/equations folders) on the tree of commit d5f1a46 with the changes that became the next commit, against a budget of 3 CPU-minutes. The nine-corner run that wrote doc/equations_tables.md took 5.8 CPU-minutes. The nine-corner tables are in doc/equations_tables.md. The one miss is the comparator's noise at ss_n40_1v62 and 0.6525 V (Comparator, The nine corners), listed on signoff/pending.
+The CI part of the checks, `python3 -m segment_sizer.equations.check --corner tt --corner ss_125_1v62 --pending signoff/pending`, took 74 CPU-s (1.2 CPU-minutes, user and system time of the command and its ngspice runs from empty build/devices and build/equations folders) on the tree of commit d5f1a46 with the changes that became the next commit, against a budget of 3 CPU-minutes. The nine-corner run at commit d5f1a46 took 5.8 CPU-minutes, and its one miss was the comparator's noise at ss_n40_1v62 and 0.6525 V (Comparator, The nine corners). doc/equations_tables.md now holds the nine-corner run on the optimised comparator, on the tree of commit 5ce0d3c, which took 4.5 CPU-minutes. Its one miss, the noise at ff_n40_1v98 and 0.6525 V, is listed on signoff/pending.

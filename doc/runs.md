@@ -45,7 +45,8 @@ doc/dac.md gives the details of both.
 |---|---|---|
 | `python3 -m segment_sizer.equations.check --corner tt --corner ss_125_1v62 --pending signoff/pending` from empty build/devices and build/equations folders, on the tree of commit d5f1a46 with the changes of 755516c | 74 s (1.2 CPU-minutes) | 3 CPU-minutes |
 | the same step inside the CI run of commit 755516c, device tables built in it | 62 s | 3 CPU-minutes |
-| the nine-corner run of `make characterise` that wrote doc/equations_tables.md, same tree | 5.8 CPU-minutes | none |
+| the nine-corner run of `make characterise`, same tree | 5.8 CPU-minutes | none |
+| the nine-corner run on the optimised comparator that wrote doc/equations_tables.md, `python3 -m segment_sizer.equations.check --pending signoff/pending --tables doc/equations_tables.md` on the tree of commit 5ce0d3c | 4.5 CPU-minutes | none |
 
 ## Sampling bench
 
