@@ -198,8 +198,8 @@ The post script (segment_sizer/analysis/noise.py with segment_sizer/analysis/pro
 | sigma_cm_v | common mode of that worst point |
 | sigma_preamp_mv, sigma_reset_mv, sigma_stage2_mv | the three parts at that point |
 | window_ps | the preamplifier window T at that point |
-| offset_mv | static offset at 0.9 V |
-| dyn_offset_mv | spread of the static offset over the six common modes |
+| offset_mv | preamplifier's static offset at 0.9 V, Di nodes held |
+| dyn_offset_mv | spread of the preamplifier's static offset over the six common modes, Di nodes held |
 | gain | least preamplifier gain over the range |
 | ta_ns | shortest Ta over the range |
 | decision_ns | longest decision time at a half-LSB step over the range |
@@ -224,11 +224,11 @@ All figures below come from the whole `signoff run signoff/sar7.toml` made on co
 | ff_n40_1v98 | 0.485 | 0.925 | 0.419 | 0.059 | 0.239 | 132 | 11.6 | 162 | 1.20 | 0.292 |
 | ff_125_1v98 | 0.664 | 0.925 | 0.582 | 0.095 | 0.306 | 154 | 8.1 | 181 | 0.73 | 0.452 |
 
-The noise row holds at every corner with at least 18 % margin, the worst being 0.822 mV at ff_125_1v62, and the decision row with 0.58 ns to spare, the longest being 4.42 ns at ss_n40_1v98. The worst common mode is the top of the range at every corner. DRC, LVS and extraction passed for all four cells, and the quarter-width fault was caught (Fault, below).
+The noise row holds at every corner with at least 18 % margin, the worst being 0.822 mV at ff_125_1v62, and the decision row with 0.58 ns to spare, the longest being 4.42 ns at ss_n40_1v98. These decision times are with ideal sources on the inputs. On the DAC's floating top plates the kickback lowers the input common mode while the comparator evaluates, and at ss_n40_1v98 and 0.6525 V the decision time then passes 5 ns. The worst common mode is the top of the range at every corner. DRC, LVS and extraction passed for all four cells, and the quarter-width fault was caught (Fault, below).
 
 In the sign-off run of commit 2c3e3e5 the noise_mc row was not measured: in the 40-sample Monte Carlo at tt the bench's post gave no value for samples 8 and 25, because at 0.6525 V the reference's latch split passed 50 mV too soon after the last output kick at Ta (81 and 21 ps after it, where 2.1 kick widths, 86 and 92 ps, are needed). The kicks are Ta/20 wide, and the sized pair and tail integrate for about 0.8 ns at tt and 0.6525 V, against 0.44 ns for the hand-sized table, so one secant step from the static offset left the reference too far from the trip point under those two draws. benches/noise.sp now takes up to three further secant steps, each with its own slope, until the reference's split stays under 50 mV for 3.5 kick widths past the last kick. With it, `signoff sim signoff/sar7.toml noise --corner tt --samples 40` on the working tree that followed the merge of the optimiser met the noise_mc row in all 40 samples, from 0.561 to 0.688 mV (sample 14), and left the nominal tt figure at 0.577 mV.
 
-The smaller pair and latch raise the offset. The static offset at 0.9 V has a standard deviation of 10.0 mV over the 38 samples (from -25.6 to 25.8 mV), against 4.0 mV for the hand-sized table. The dynamic offset over the range reaches 1.18 mV (sample 15, median 0.40 mV), so two samples miss the 1 mV of the stretch row on it, in that run and in the 40-sample run with the further secant steps (0.017 to 1.179 mV, samples 9 and 15 outside). The stretch row gates nothing, and the optimiser holds neither offset, so the miss is listed as miss:dyn_offset_stretch on signoff/pending.
+The smaller pair and latch raise the offset. The preamplifier's static offset at 0.9 V has a standard deviation of 10.0 mV over the 38 samples (from -25.6 to 25.8 mV), against 4.0 mV for the hand-sized table. The preamplifier's static offset, with the Di nodes held, moves by up to 1.18 mV over the range (sample 15, median 0.40 mV), so two samples miss the 1 mV of the stretch row on it, in that run and in the 40-sample run with the further secant steps (0.017 to 1.179 mV, samples 9 and 15 outside). The comparator's decision threshold, latch included, moves further and misses the 1 mV of the stretch row in most samples; our benches do not measure it. The stretch row gates nothing, and the optimiser holds neither offset, so the miss is listed as miss:dyn_offset_stretch on signoff/pending.
 
 tests/test_noise.py holds the recorded tt run of the hand-sized table in tests/fixtures/noise_tt to four hand values at 0.9 V, each to a band that exposes a factor of 2.
 
