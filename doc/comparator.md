@@ -224,7 +224,7 @@ All figures below come from the whole `signoff run signoff/sar7.toml` made on co
 | ff_n40_1v98 | 0.485 | 0.925 | 0.419 | 0.059 | 0.239 | 132 | 11.6 | 162 | 1.20 | 0.292 |
 | ff_125_1v98 | 0.664 | 0.925 | 0.582 | 0.095 | 0.306 | 154 | 8.1 | 181 | 0.73 | 0.452 |
 
-The noise row holds at every corner with at least 18 % margin, the worst being 0.822 mV at ff_125_1v62, and the decision row with 0.58 ns to spare, the longest being 4.42 ns at ss_n40_1v98. These decision times are with ideal sources on the inputs. On the DAC's floating top plates the kickback lowers the input common mode while the comparator evaluates, and at ss_n40_1v98 and 0.6525 V the decision time then passes 5 ns. The worst common mode is the top of the range at every corner. DRC, LVS and extraction passed for all four cells, and the quarter-width fault was caught (Fault, below).
+The noise row holds at every corner with at least 18 % margin, the worst being 0.822 mV at ff_125_1v62, and the decision row with 0.58 ns to spare, the longest being 4.42 ns at ss_n40_1v98. These decision times are with ideal sources on the inputs. On the DAC's floating top plates the kickback lowers the input common mode while the comparator evaluates, and at ss_n40_1v98 and 0.6525 V the decision time then passes 5 ns. The noise row's worst common mode is the top of the range at every corner. DRC, LVS and extraction passed for all four cells, and the quarter-width fault was caught (Fault, below).
 
 In the sign-off run of commit 2c3e3e5 the noise_mc row was not measured: in the 40-sample Monte Carlo at tt the bench's post gave no value for samples 8 and 25, because at 0.6525 V the reference's latch split passed 50 mV too soon after the last output kick at Ta (81 and 21 ps after it, where 2.1 kick widths, 86 and 92 ps, are needed). The kicks are Ta/20 wide, and the sized pair and tail integrate for about 0.8 ns at tt and 0.6525 V, against 0.44 ns for the hand-sized table, so one secant step from the static offset left the reference too far from the trip point under those two draws. benches/noise.sp now takes up to three further secant steps, each with its own slope, until the reference's split stays under 50 mV for 3.5 kick widths past the last kick. With it, `signoff sim signoff/sar7.toml noise --corner tt --samples 40` on the working tree that followed the merge of the optimiser met the noise_mc row in all 40 samples, from 0.561 to 0.688 mV (sample 14), and left the nominal tt figure at 0.577 mV.
 
